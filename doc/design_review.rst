@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was worked through against the requirements before design started, and again by a second reading later. Each finding below names the case that failed on the plan, what was changed, and what shows it now. A run that does not exist yet is named as one to come and stands on the pending list.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The model's 30 comparator and divider copies come from a corner section whose mismatch switch is off, so every copy is the same and the yield reads 100% on systematic error alone.
+     - serious
+     - The model bench builds its mismatch deck from a copy of the header with the switch on, prints the fitted sigmas and fails when the copies have no spread.
+     - model bench, to come (pending)
+   * - R2
+     - At ff_hot a 100 us ramp sampled 0.8 us after 1.62 V still sits 0.34 V below the final supply, and a 6 %/V reference misses the 2% start-up row.
+     - serious
+     - The start-up row samples 0.8 us after the ramp ends, and cgm_ref is cascoded (0.45 to 0.83 %/V over the corners).
+     - startup bench at every corner and both ramps, its iref_ppv_pct figure
+   * - R3
+     - At ss_cold the supply reaches 1.62 V only at the end of the ramp, so a reset detected on the supply never fires.
+     - serious
+     - The top bench drives rst_n at ramp x 1.62 / vdd and measures ready from the rst_n and restart edges.
+     - top bench, ready_time at ss_cold
+   * - R4
+     - With body effect the lvt pair needs about 0.84 V of Vgs at ss_cold, which pushes the tail out of saturation.
+     - serious
+     - Pair body tied to its source in its own p-well, lvt tail units sized for a Vdsat near 0.1 V, wide-swing bias taken from one load unit.
+     - tail_margin row (calibrated bench) at every corner
+   * - R5
+     - Kickback from the comparator through a shared tap moves the replica gate by tens of mV.
+     - serious
+     - The replica gate has its own RC-filtered tap, and each comparator input carries 1 pF of MIM capacitance.
+     - comparator bench (comparator_offset row), cm_error at every corner
+   * - R6
+     - The wide K = 8 device's drain capacitance couples 1 MHz supply ripple into the reference.
+     - serious
+     - NMOS pair cascoded, two-finger devices on the PMOS gate node (about 3 fF).
+     - ripple row; ripple_ref_pct of cgm_ref alone in the startup bench
+   * - R7
+     - A slow DAC gate line reads low current during the coarse phase, and an up-only fine phase then ends 8 codes off.
+     - serious
+     - iref of about 20 units, the fine phase retests the bracket's lower edge and walks either way.
+     - startup row, ready_time; logic bench cases with a slowly rising current, to come (pending)
+   * - R8
+     - With every test above, the bracket end wraps from 64 to code 0.
+     - minor
+     - The code is clamped to 0 and 63.
+     - logic bench cases stuck above and stuck below, to come (pending)
+   * - R9
+     - A search released on a slow ramp freezes the code for a lower supply.
+     - minor
+     - rst_n or restart must follow a settled supply.
+     - datasheet rule and a model run of a 100 us ramp with a restart, to come (pending)
+   * - R10
+     - The CI time tally left out faults and the mismatch runs.
+     - minor
+     - Faults aim at short benches, idle starts with the supply up, top and idle were timed.
+     - times in the design notes
+   * - R11
+     - The DAC master gate line was under-counted.
+     - minor
+     - 117 NMOS units of 2.5 um2 put 1.7 pF on the line, and a code step settles to 0.1 LSB in 95 ns or less.
+     - DAC step settling run (outside CI), cm_error at every corner
+   * - R12
+     - bank_match at a mid code reads the spread low.
+     - minor
+     - bank_match trims each sample with the same DC search as the calibrated bench.
+     - bank_match bench (current_match row)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Slow transistors with low resistors: calibration raises the current as the resistors fall, so the tail needs more headroom while the lvt pair is slow.
+     - serious
+     - The slice pair is 20 um and the tail units are lvt with a Vdsat near 0.1 V. At ss, -40 C, 1.62 V with low resistors the tail keeps 81 mV.
+     - the crossing x_ss_cold_rlow of the crossings run (outside CI)
+   * - S2
+     - The matching row can pass on the schematic while unshared supply wiring in the drawn bank adds about 1% per millivolt of rail difference.
+     - serious
+     - Not built yet. bank_match must run on the extracted bias_core with the resistance of its supply wiring, and the layout gets a share of the 2%.
+     - layout and its bank_match run, to come (pending)

@@ -1,0 +1,160 @@
+module cal_search #(
+  parameter int SETTLE_CYCLES = 20,
+  parameter int FINE_STEPS = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic       cmp,
+  output logic       strobe,
+  output logic       half,
+  output logic [5:0] code,
+  output logic       ready
+);
+
+  typedef enum logic [2:0] {
+    SETTLE,
+    COARSE,
+    RETEST,
+    FINE_UP,
+    FINE_DOWN,
+    DONE
+  } state_t;
+
+  localparam logic [5:0] FIRST_COARSE = 6'd8;
+  localparam logic [5:0] LAST_COARSE = 6'd56;
+  localparam logic [5:0] TOP_CODE = 6'd63;
+
+  // reset synchronizer, asynchronous assert
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // restart synchronizer and rising edge
+  logic [2:0] restart_sync;
+  logic       restart_rise;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) restart_sync <= 3'b000;
+    else restart_sync <= {restart_sync[1:0], restart};
+
+  assign restart_rise = restart_sync[1] & ~restart_sync[2];
+
+  state_t     state;
+  logic [4:0] settle_count;
+  logic [1:0] phase;
+  logic [3:0] steps;
+  logic       above;
+  logic       decide;
+
+  // cmp high means the replica output is above the tap, so more current is needed
+  assign above = cmp;
+  assign decide = (phase == 2'd2);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= SETTLE;
+      settle_count <= '0;
+      phase <= '0;
+      steps <= '0;
+      code <= FIRST_COARSE;
+      half <= 1'b1;
+      strobe <= 1'b0;
+      ready <= 1'b0;
+    end else if (restart_rise) begin
+      state <= SETTLE;
+      settle_count <= '0;
+      phase <= '0;
+      steps <= '0;
+      code <= FIRST_COARSE;
+      half <= 1'b1;
+      strobe <= 1'b0;
+      ready <= 1'b0;
+    end else begin
+      strobe <= 1'b0;
+
+      case (state)
+        SETTLE: begin
+          if (settle_count == 5'(SETTLE_CYCLES - 1)) begin
+            state <= COARSE;
+            phase <= '0;
+          end else begin
+            settle_count <= settle_count + 5'd1;
+          end
+        end
+
+        COARSE, RETEST, FINE_UP, FINE_DOWN: begin
+          // two clocks settle, the third strobes, the decision is read at its end
+          phase <= decide ? 2'd0 : phase + 2'd1;
+          strobe <= (phase == 2'd1);
+
+          if (decide) begin
+            case (state)
+              COARSE: begin
+                if (!above) begin
+                  code <= code - 6'd8;
+                  state <= RETEST;
+                end else if (code == LAST_COARSE) begin
+                  state <= RETEST;
+                end else begin
+                  code <= code + 6'd8;
+                end
+              end
+
+              RETEST: begin
+                steps <= 4'd1;
+                if (above) begin
+                  code <= code + 6'd1;
+                  state <= FINE_UP;
+                end else if (code == 6'd0) begin
+                  state <= DONE;
+                end else begin
+                  code <= code - 6'd1;
+                  state <= FINE_DOWN;
+                end
+              end
+
+              FINE_UP: begin
+                // the first code that reads below is the nearest one above the crossing
+                if (!above || code == TOP_CODE) begin
+                  state <= DONE;
+                end else begin
+                  code <= code + 6'd1;
+                  if (steps == 4'(FINE_STEPS)) state <= DONE;
+                  steps <= steps + 4'd1;
+                end
+              end
+
+              FINE_DOWN: begin
+                if (above) begin
+                  code <= code + 6'd1;
+                  state <= DONE;
+                end else if (code == 6'd0 || steps == 4'(FINE_STEPS)) begin
+                  state <= DONE;
+                end else begin
+                  code <= code - 6'd1;
+                  steps <= steps + 4'd1;
+                end
+              end
+
+              default: ;
+            endcase
+          end
+        end
+
+        DONE: begin
+          half <= 1'b0;
+          ready <= 1'b1;
+        end
+
+        default: state <= SETTLE;
+      endcase
+    end
+  end
+
+endmodule
