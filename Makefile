@@ -26,6 +26,7 @@ top: all
 
 signoff: all
 	signoff run signoff/skycalbias.toml
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf build
@@ -38,6 +39,6 @@ CROSSINGS = ss_hot,ff_cold,ss_cold_rlow,ff_hot_lowv,ff_hot_rhigh
 crossings: all
 	mkdir -p build/crossings
 	for bench in startup calibrated comparator; do \
-	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
 	    | tee build/crossings/$$bench.txt || exit 1; \
 	done

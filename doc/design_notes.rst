@@ -24,6 +24,8 @@ NMOS cascode in triode at ss_cold
 Trim DAC and mirror bank (bias_core)
 ------------------------------------
 
+The repeated unit lines of mirror_bank.spice were first typed out by a short loop that was not kept, and the file was edited by hand after that.
+
 Regular-Vt PMOS bank
    With pfet_01v8 units Vsg is 1.2 to 1.3 V, so isum sat at 0.33 V at ss_cold and the DAC sinks left saturation (I_sum ripple 0.115% against 0.06%, unit error -3.4%). The bank uses pfet_01v8_lvt, which puts isum at vdd - 0.7 to 0.94 V.
 
@@ -51,6 +53,9 @@ Comparator
 Decisions on numerical error
    The first whole-circuit comparator read 10 mV inputs the wrong way and showed about 25 mV of apparent offset. Two causes were found. The NAND set-reset latch loaded outn and outp by its stored state, and trapezoidal integration took steps longer than the latch's regeneration, so Newton settled on either state. Equal inverters now sit between the latch outputs and a NOR set-reset latch, and every bench runs with method=gear, under which a 0.2 mV input resolves correctly (trapezoidal with reltol=1e-4 or trtol=1 also resolved it).
 
+Inverted decisions when fast and cold
+   At ff, -40 C, 1.98 V (a crossing) the comparator bench read every decision inverted, +4 mV as below and -5 mV as above, while the same cell with 10 ps steps decided correctly. The latch regenerated with a time constant of a few ps, and an implicit step longer than that gives the growing mode of the latch a negative multiplier, so the simulated latch flipped to the wrong side. A 50 fF MIM capacitor on each latch output slows regeneration to about 0.1 ns, after which 0.5 mV inputs resolve correctly at every corner with 1 ns steps. The slowest decision is now 1.5 ns (ss_cold), against 0.67 ns before. The crossing is kept as rows of the crossings configuration.
+
 Benches
 -------
 
@@ -66,7 +71,7 @@ Supply not saved in idle
 Run times
 ---------
 
-Timed once at tt on this machine, one ngspice thread each: the top bench runs 49 s, the idle bench about 8 minutes, the calibrated bench 14 s, the comparator bench 23 s and the startup bench about 10 s for both ramps.
+Timed once at tt on this machine, one ngspice thread each: the top bench runs 49 s, the idle bench 7.5 minutes with a 1 ns output step and 6 minutes with 10 ns (171.7 and 171.4 uA, so the bench uses 10 ns), the calibrated bench 14 s, the comparator bench 23 s and the startup bench about 10 s for both ramps. The first whole sign-off run took 7 minutes 52 seconds on 8 cores, led by the idle bench.
 
 Open items
 ----------

@@ -92,7 +92,7 @@ Second reading
      - Slow transistors with low resistors: calibration raises the current as the resistors fall, so the tail needs more headroom while the lvt pair is slow.
      - serious
      - The slice pair is 20 um and the tail units are lvt with a Vdsat near 0.1 V. At ss, -40 C, 1.62 V with low resistors the tail keeps 81 mV.
-     - the crossing x_ss_cold_rlow of the crossings run (outside CI)
+     - crossing_tail_margin row of the crossings configuration (81 mV at ss_cold_rlow)
    * - S2
      - The matching row can pass on the schematic while unshared supply wiring in the drawn bank adds about 1% per millivolt of rail difference.
      - serious
