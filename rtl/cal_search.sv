@@ -67,14 +67,13 @@ module cal_search #(
       strobe <= 1'b0;
       ready <= 1'b0;
     end else if (restart_rise) begin
+      // phase and steps are set again on the way into each phase
       state <= SETTLE;
       settle_count <= '0;
-      phase <= '0;
-      steps <= '0;
       code <= FIRST_COARSE;
       half <= 1'b1;
-      strobe <= 1'b0;
       ready <= 1'b0;
+      strobe <= 1'b0;
     end else begin
       strobe <= 1'b0;
 

@@ -53,10 +53,10 @@ All figures come from `signoff run signoff/skycalbias.toml` on 2026-12-25, on th
 | slice_bw | at least 600 MHz | 957 MHz (ss_cold) | schematic |
 | slice_bw_stretch | at least 900 MHz | 957 MHz (ss_cold) | schematic |
 | ripple, 10 mV at 1 MHz | at most 0.2% | 0.098% (ss_cold) | schematic |
-| supply_current after ready, tt | at most 400 uA | 172 uA | schematic, logic on transistors |
+| supply_current after ready, tt | at most 400 uA | 171 uA | schematic, logic on transistors |
 | current_match, 30 mismatch samples at tt | at most 2% | 1.95% | schematic; the extracted core is to come |
 | tail_margin (project row) | at least 50 mV | 98 mV (ss_cold) | schematic |
-| comparator_offset (project row) | within 5 mV | 0.17 mV (ss_cold) | schematic |
+| comparator_offset (project row) | within 5 mV | 0.18 mV (ff_hot) | schematic |
 | comparator_decision (project row) | at most 10 ns | 1.49 ns (ss_cold) | schematic |
 | cal_yield, model_agreement, logic and flow rows | | not built | signoff/pending |
 
