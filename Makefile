@@ -26,19 +26,13 @@ top: all
 
 signoff: all
 	signoff run signoff/skycalbias.toml
-	signoff run signoff/crossings.toml
+	$(MAKE) crossings
 
 clean:
 	rm -rf build
 
 .PHONY: all test top signoff clean crossings
 
-CROSSINGS = ss_hot,ff_cold,ss_cold_rlow,ff_hot_lowv,ff_hot_rhigh
-
-# shortest bench of each block at the crossings of the specification's ranges; outside CI
+# the crossings of the specification's ranges, also run by CI
 crossings: all
-	mkdir -p build/crossings
-	for bench in startup calibrated comparator; do \
-	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench \
-	    | tee build/crossings/$$bench.txt || exit 1; \
-	done
+	signoff run signoff/crossings.toml

@@ -60,7 +60,7 @@ All figures come from `signoff run signoff/skycalbias.toml` on 2026-12-25, on th
 | comparator_decision (project row) | at most 10 ns | 1.49 ns (ss_cold) | schematic |
 | cal_yield, model_agreement, logic and flow rows | | not built | signoff/pending |
 
-The crossings of the specification's ranges are slow at 105 C and 1.62 V, fast at -40 C and 1.98 V, slow at -40 C with low resistors, fast at 105 C and 1.62 V, and fast at 105 C with high resistors. signoff/crossings.toml holds the project's own rows there (comparator offset and decision time, tail margin and calibrated code), and CI runs it. In `signoff run signoff/crossings.toml` on 2026-12-25 (schematic) the tail margin stays at or above 81 mV, the comparator offset within 0.34 mV, its decision at or below 1.33 ns, and the calibrated code between 10 and 44. `make crossings` on the same day ran the start-up, calibrated and comparator benches there. The start-up error stayed under 0.001%, the gain at or above 13.6 dB and the bandwidth at or above 901 MHz. A `signoff sim` of the top bench at the two temperature crossings calibrated to codes 44 and 12 with errors of 3.1 and 6.7 mV.
+The crossings of the specification's ranges are slow at 105 C and 1.62 V, fast at -40 C and 1.98 V, slow at -40 C with low resistors, fast at 105 C and 1.62 V, and fast at 105 C with high resistors. signoff/crossings.toml holds the project's own rows there (start-up, comparator offset and decision time, tail margin and calibrated code), and CI runs it. In `signoff run signoff/crossings.toml` on 2026-12-25 (schematic) the start-up error stays under 0.001%, the tail margin at or above 81 mV, the comparator offset within 0.34 mV, its decision at or below 1.33 ns, and the calibrated code between 10 and 44. A `signoff sim` of the calibrated bench there on the same day gave a gain at or above 13.6 dB and a bandwidth at or above 901 MHz, and one of the top bench at the two temperature crossings calibrated to codes 44 and 12 with errors of 3.1 and 6.7 mV.
 
 ## Building and checking
 
@@ -74,4 +74,4 @@ Run the tests of the measurement code:
 
     make test
 
-`make signoff` runs both sign-off configurations, and `make crossings` the block benches at the crossings. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
+`make signoff` runs both sign-off configurations, and `make crossings` the crossings alone. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
