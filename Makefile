@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export TMPDIR ?= /tmp
 
-all: build/rtl/cal_search_cosim.vvp build/synth/cal_search.spice
+all: build/rtl/cal_search_cosim.vvp build/synth/cal_search.spice build/layout/bias_core.gds
 
 build/rtl/cal_search_cosim.vvp: rtl/cal_search.sv sim/cal_search_cosim.sv
 	mkdir -p $(@D)
@@ -18,20 +18,63 @@ build/synth/cal_search.json: rtl/cal_search.sv flow/synth.ys build/synth/typical
 build/synth/cal_search.spice: build/synth/cal_search.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@ --top cal_search
 
-test:
-	$(PYTHON) -m pytest -q tests
+# the drawn core; Magic exits 0 even when the script stops on an error, so the
+# log is checked and the GDS must be there
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/bias_core.gds: layout/bias_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) layout/bias_core.tcl </dev/null >build/layout/bias_core.log 2>&1
+	! grep -E '^Error' build/layout/bias_core.log
+	test -s $@
+	grep -E '^(dac|bank|area):' build/layout/bias_core.log
+
+layout: build/layout/bias_core.gds
+
+layout/bias_core.png: build/layout/bias_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+# wiring resistance of the core, extracted once outside CI: each output's
+# mirror source drop from the vdd port, and the spread without mismatch with
+# and without that resistance
+rc-extract: build/layout/bias_core.gds
+	mkdir -p build/rc
+	sed '/^schematic = /a parasitics = "rc"' signoff/bias_core.toml >build/rc/extract.toml
+	signoff extract build/rc/extract.toml bias_core --to build/rc
+	sed '/^schematic = /a extracted = "build/rc/bias_core.spice"' signoff/bias_core.toml >build/rc/bias_core.toml
+	printf '\n[[bench]]\nname = "rail"\ndeck = "build/rc/rail.sp"\npost = "python3 benches/core_post.py"\n' >>build/rc/bias_core.toml
+	$(PYTHON) layout/rail_drop.py build/rc/bias_core.spice benches/core.sp build/rc/rail.sp
+	signoff sim build/rc/bias_core.toml rail --corner tt --samples 0 -j 2 --out build/rc/rail
+	signoff sim signoff/bias_core.toml core --corner tt --samples 0 -j 2 --out build/rc/core
+
+# the tests run in a venv of their own, so a fresh clone needs nothing but this target
+VENV = build/venv
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 top: all
 	signoff sim signoff/skycalbias.toml top --corner tt
 
+# the whole circuit with the synthesized search on kit transistors, too long for CI
+top-gates: all
+	signoff sim benches/gate_level.toml top_gates --corner ss_cold --out build/top_gates/ss_cold
+	signoff sim benches/gate_level.toml top_gates --corner ff_hot --out build/top_gates/ff_hot
+
 signoff: all
 	signoff run signoff/skycalbias.toml
+	signoff run signoff/bias_core.toml
 	$(MAKE) crossings
 
 clean:
 	rm -rf build
 
-.PHONY: all test top signoff clean crossings
+.PHONY: all test top top-gates signoff clean crossings layout rc-extract
 
 # the crossings of the specification's ranges, also run by CI
 crossings: all

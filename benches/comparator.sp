@@ -1,15 +1,11 @@
-strongarm offset and decision time through the replica and divider source resistances
+strongarm offset, hysteresis and decision time through the replica and divider source resistances
 
 .param vcm = {2*vdd/3}
-.param sweep = 8m
-.param overdrive = 5m
 
 vdd vdd 0 {vdd}
 
-* replica side: 12 kohm, ramped up then down, then a 5 mv square for decision time
-vreplica replica_source 0 pwl(0 {vcm-sweep} 0.3u {vcm-sweep} 4.8u {vcm+sweep} 5.1u {vcm+sweep} 9.6u {vcm-sweep} 9.9u {vcm-sweep}
-+ 9.925u {vcm+overdrive} 10.05u {vcm+overdrive} 10.075u {vcm-overdrive} 10.2u {vcm-overdrive} 10.225u {vcm+overdrive} 10.35u {vcm+overdrive}
-+ 10.375u {vcm-overdrive} 10.5u {vcm-overdrive} 10.525u {vcm+overdrive} 10.65u {vcm+overdrive} 10.675u {vcm-overdrive})
+* replica side: 12 kohm from a source that the search below sets between strobes
+vreplica replica_source 0 dc {vcm}
 xreplica_r replica_source inp 0 sky130_fd_pr__res_high_po w=1.41 l=51
 
 * divider side: the divider itself, 26.7 kohm at the tap
@@ -27,8 +23,80 @@ xload cmp 0 0 vdd vdd cmp_load sky130_fd_sc_hd__buf_1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1n 10.8u
-let difference = v(inp) - v(inn)
+
+* schedule
+let first = 0.1u
+let period = 150n
+let sweep = 50m
+let steps = 10
+let overdrive = 5m
+let strobes = 4 * steps + 4
+let finish = first + (strobes - 1) * period + 50n
+
+* each decision is read 45 ns after its strobe, near the end of the strobe clock where the search logic reads it,
+* and the next input is set then, which leaves it 105 ns to settle
+
+* the tap is read before the first strobe, and the replica side is set about it
+* the 1 ns maximum step keeps the run short, and the latch's own capacitors keep regeneration slower than that
+stop when time = 1n
+tran 1n $&finish
+let tap = v(inn)[length(time) - 1]
+let index = 0
+
+* bisection from below, then from above
+* every trial follows a strobe at that end of the sweep, so it meets the state that a ramp from there leaves
+let side = -1
+let offset = 0
+repeat 2
+  let lower = -sweep
+  let upper = sweep
+  repeat $&steps
+    let input = tap + side * sweep
+    alter vreplica dc = input
+    let moment = first + index * period + 45n
+    stop when time = $&moment
+    resume
+    let index = index + 1
+
+    let trial = (lower + upper) / 2
+    let input = tap + trial
+    alter vreplica dc = input
+    let moment = first + index * period + 45n
+    stop when time = $&moment
+    resume
+    let index = index + 1
+
+    let last = length(time) - 1
+    if v(cmp)[last] > v(vdd)[last] / 2
+      let upper = trial
+    else
+      let lower = trial
+    end
+  end
+  let offset = offset + (lower + upper) / 4
+  let side = 1
+end
+
+* decision time at the overdrive beyond this copy's own offset, alternating from the side opposite the last
+* decision so that every strobe moves the output
+let last = length(time) - 1
+let sign = 1
+if v(cmp)[last] > v(vdd)[last] / 2
+  let sign = -1
+end
+repeat 4
+  let input = tap + offset + sign * overdrive
+  alter vreplica dc = input
+  let moment = first + index * period + 45n
+  stop when time = $&moment
+  resume
+  let index = index + 1
+  let sign = -sign
+end
+resume
+
+* input referred to the undisturbed tap, so the kickback left on either side at the strobe counts as offset
+let difference = v(replica_source) - tap
 wrdata comparator.txt v(strobe) v(cmp) difference
 .endc
 .end

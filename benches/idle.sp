@@ -2,7 +2,6 @@ skycalbias supply current after ready, with the synthesized search on kit transi
 
 .param release = 0.1u
 
-.include $ROOT/cells/bias_core.spice
 .include $ROOT/cells/skycalbias.spice
 .include $ROOT/build/synth/cal_search.spice
 
@@ -44,6 +43,9 @@ xslice7 receiver 0 load7 common common out7p out7n gain_slice
 .save v(vdd) v(ready) i(vsupply) i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4) i(vmeter5) i(vmeter6) i(vmeter7)
 
 .control
+* the kit's flip-flops can resolve to the wrong state at the default tolerance, which once sent the
+* synthesized search from code 24 to 40, so these runs tighten it
+option reltol=1e-4
 tran 10n 4.2u
 let supply = v(vdd)
 let high = supply[length(supply) - 1] / 2

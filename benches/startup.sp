@@ -3,7 +3,6 @@ cgm_ref start-up into bias_core
 .param tsample={ramp+0.8u}
 .param tsettled={ramp+4u}
 
-.include $ROOT/cells/bias_core.spice
 
 * supply ramp from zero
 vramp src 0 pwl(0 0 {ramp} {vdd})
@@ -22,7 +21,7 @@ xl4 iout4 iout4 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 xl5 iout5 iout5 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl6 iout6 iout6 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl7 iout7 iout7 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlr irep irep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr irep irep 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference alone on a steady supply, into a master-sized diode
 vsteady steady 0 dc {vdd} ac 0.01

@@ -4,7 +4,6 @@ skycalbias whole circuit, calibration at power-up and after a restart
 .param release = {ramp * 1.62 / vdd}
 .param restart_at = 5.2u
 
-.include $ROOT/cells/bias_core.spice
 .include $ROOT/cells/skycalbias.spice
 
 * supply ramp from zero through the package

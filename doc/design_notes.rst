@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and fix. Figures are from schematic runs in ngspice at the corner named.
+Each entry is a failure met while building the design, with its cause and fix. Figures are from schematic runs in ngspice at the corner named.
 
 Reference (cgm_ref)
 -------------------
@@ -24,7 +24,7 @@ NMOS cascode in triode at ss_cold
 Trim DAC and mirror bank (bias_core)
 ------------------------------------
 
-The repeated unit lines of mirror_bank.spice were first typed out by a short loop that was not kept, and the file was edited by hand after that.
+The unit lines of mirror_bank.spice are typed out by cells/mirror_bank.py, which is committed beside it. In the first cut they came from a loop that was not kept.
 
 Regular-Vt PMOS bank
    With pfet_01v8 units Vsg is 1.2 to 1.3 V, so isum sat at 0.33 V at ss_cold and the DAC sinks left saturation (I_sum ripple 0.115% against 0.06%, unit error -3.4%). The bank uses pfet_01v8_lvt, which puts isum at vdd - 0.7 to 0.94 V.
@@ -38,6 +38,24 @@ Slow DAC gate line
 Weak vcp diode
    A 0.42/8 diode left vcp at 0.06 V and overdrove the cascode bias mirror. It is 1/2.
 
+Spread with no room for the layout
+   12/1.5 output units gave a spread of 1.95% of 2% (bank_match, 30 samples at tt). Units of 12/2.5 (30 um2) bring it to 0.83% on the schematic, under the 1.33% that leaves a third of the limit to the layout (``signoff sim signoff/skycalbias.toml bank_match --corner tt --schematic --samples 30`` on 2026-12-25 with the final cells: 0.18 to 0.83%). The larger gate line is won back by the master: two units carrying 50 uA, with each output twice the master (four units), so the line's time constant stays near 25 ns. The DAC keeps its unit, with a 9-unit master diode so that each unit carries twice the current.
+
+Slow gate line with 12/3 units
+   12/3 units put the line's time constant near 35 ns. A one-code step then left 0.058 LSB on the replica current and 0.098 LSB on vrep, which lags the current through its 12 ns RC. 12/2.5 units give 0.021 LSB (step_settle at tt, schematic).
+
+Master stack with no room when fast and hot
+   The master's gate is its cascode's drain, so its two devices share one Vsg, and at ff_hot 12/0.5 cascodes left no window. A short bias diode could not give enough Vsg once the cascodes were wide (a 0.5/0.5 diode left every mirror in triode). 48/0.5 cascodes with a low vdsat and a vcp diode at the mirror's length (1.4/2.5, about 1.7 times the mirror's density) keep every bank device 72 mV or more in saturation at every corner and crossing (calibrated bench, schematic).
+
+Start-up slowed by the cascode gate line
+   On the extracted core the start-up row read 2.29% at ss_cold with the 1 us ramp (CI run of 2026-12-25), against 0.16% on the schematic, which already had little room. The reference starts only at the end of the ramp there, and the 36 cascode gates (about 7 pF on vcp) were biased by 5 uA, so the master's cascode lagged, isum undershot to 0.36 V and the outputs still sat 2.3% high 0.8 us after the ramp. The cascode bias now carries 25 uA (xpb one mirror unit, sinks 10/2, vcp diode 7/2.5 at the same density as before), which puts the error at 0.010% on the extracted core at ss_cold and leaves vcp where it was. Supply current grows by 40 uA (two branches of 25 uA instead of 5 uA) to 282 uA at tt, and the core by 1,900 um2.
+
+Code range overflow
+   The replica's 1:1 tail mirror moved the ideal codes up to 12 to 45, which left 34 codes of spread in a 35-code window. A 9-unit master with a 27-unit base raises the unit by 11% and brings the range to 12 to 42.
+
+No device probes in the drawn core
+   The extracted core renumbers its devices, so the bank's margins cannot be read at @m probes. The calibrated bench copies each bank net onto a shadow device of the same size through a controlled source and reads the shadow's vdsat. Each net is read under its schematic name and its extracted one (xbank/s0 becomes xbank_s0), and the name that does not exist floats at zero on 1e12 ohm.
+
 Gain slice and replica
 ----------------------
 
@@ -46,6 +64,15 @@ Regular-Vt tail
 
 Wide-swing resistor of 0.7 RL
    The main tail device kept 46 mV at ff, 105 C, 1.62 V, because the resistor drop scales with the supply and Vdsat at 105 C does not. The resistor is one full RL unit, and the pair grew from 12 to 20 um to keep cascode room at ss_cold.
+
+Replica that did not track the slices
+   The replica's quarter-size tail and single feed unit differed from each slice by 2 to 4% under mismatch, which moved all the slices' common mode together. The replica keeps its quarter scale (5/0.15 input, four RL, 50 uA) with a 1:1 tail fed by two bank units, and main devices of 128/2 at the slice's density and four times its length. Their Vgs at that length is 57 mV below the slice's, which starved the main device of vds (41 mV at ss_hot), so the replica's cascodes are 48/0.25 for a low Vgs. The eight slices' mean common mode then stays within 23.6 mV of 2/3 supply over 30 samples at tt (schematic).
+
+Next slice's tail under mismatch
+   At ss, -40 C, 1.62 V with low resistors, slice 1's tail cascode kept only 45.1 mV in the worst of 30 samples, because slice 0's own 1:4 tail mirror (64/0.5 units) moved its output common mode by up to -34 mV, and slice 1 takes that as its input. Main units of 128/1 (four times the area at the same W/L) halve that, but their lower Vgs took vds from the main devices when hot (58.8 mV at ss_hot). Cascodes widened from 32/0.25 to 48/0.25 give it back. The worst of 30 samples is now 64.3 mV at ss_cold_rlow and 73.3 mV at ss_hot, and the nominal margin is 78.9 mV or more at every corner and crossing (calibrated bench, 2026-12-25, with the extracted core).
+
+Supply ripple through the DAC's gate line
+   On the extracted core the ripple figure doubled (0.048% to 0.096% at tt, 0.146% at ss_cold against 0.2%). The DAC's drain nodes follow the supply at about 9.2 mV for 10 mV of ripple, and about 59 fF of extracted wiring capacitance couples them onto iref. iref then carries 115 uV of ripple against 40 uV on the schematic. The coupling of each group grows with its unit count (about 0.55 fF a unit, 0.88 fF for the base, whose column track runs beside the iref track), so most of it sits inside the unit cell rather than along the tracks. Where in the unit cell was not isolated. The row is met at every corner and crossing.
 
 Comparator
 ----------
@@ -56,6 +83,42 @@ Decisions on numerical error
 Inverted decisions when fast and cold
    At ff, -40 C, 1.98 V (a crossing) the comparator bench read every decision inverted, +4 mV as below and -5 mV as above, while the same cell with 10 ps steps decided correctly. The latch regenerated with a time constant of a few ps, and an implicit step longer than that gives the growing mode of the latch a negative multiplier, so the simulated latch flipped to the wrong side. A 50 fF MIM capacitor on each latch output slows regeneration to about 0.1 ns, after which 0.5 mV inputs resolve correctly at every corner with 1 ns steps. The slowest decision is now 1.5 ns (ss_cold), against 0.67 ns before. The crossing is kept as rows of the crossings configuration.
 
+Offset sigma of 12 mV
+   With mismatch on, the 2/0.15 latch NMOS carried about 11 mV of threshold sigma each, and 0.43 of it reached the input. A 12/0.5 pair and 16/0.3 latch NMOS brought the sigma to 2.71 mV at tt and 2.78 mV at ff_hot (comparator bench, 30 samples each, schematic). Single copies still reach 5.9 mV, so only the sigma is held to 5 mV.
+
+Kickback grew with the pair
+   A 16/0.5 pair kicked each input by -36 and +28 mV at the strobe. The tap, slowed by the gate filter behind it, still held 1.5 mV at the next strobe, which read as 2 mV of offset. An 11/0.5 NMOS on each input with both diffusions on the strobe gives the pair's channel charge back in opposite phase, and leaves under 0.1 mV on the tap and on vgate at every corner and crossing.
+
+Decisions read while the latch was still resolving
+   At ss_cold an input within 0.05 mV of the flip took up to 15 ns to resolve. While both latch outputs sat below the inverter thresholds, the set-reset latch saw set and reset together and cmp dipped, and a bench reading at 20 ns followed the dip. The bench reads each decision 45 ns after its strobe, where the search logic reads it. The slowest of 78 such decisions took 18 ns.
+
+Drawn core (layout/bias_core.tcl)
+---------------------------------
+
+Empty devices from the generator
+   The script's own procedures named snap and wire overrode Magic's commands of the same names, and the kit's device generator calls snap, so the devices came out empty. The procedures were renamed.
+
+Top cell renamed on save
+   Saving the .mag under a path renamed the top cell to build/layout/bias_core, and signoff found no cell bias_core. The script writes only the GDS.
+
+Script errors that exit 0
+   Magic exits 0 when a batch script stops on an error, so a broken script left an old or partial GDS. The make target deletes the GDS first, fails on an error in the log and requires the GDS to exist.
+
+Metal 3 spacing in the bus band
+   The switch tracks collided with the DAC column tracks (met3.2), and the bias tracks interleaved with the bank's isum and vcp verticals. Each switch column now sits over a DAC column on a track whose DAC track ends below the bus, and the bank is placed so that its isum and vcp verticals are the bias tracks.
+
+Separate well net
+   Once the switch block widened, the vdd strap of the switch rows missed the bank's plate, and LVS found a second supply net. The strap now joins the plate through metal 4.
+
+Odd DAC groups
+   The master (9 units), the base (27) and bit 0 are odd, and only one unit can take the array's centre. Bit 0 takes it, and one master unit and one base unit share a mirrored pair. Every other group is exactly point-symmetric.
+
+Wire estimates refused by LVS
+   The drawn cells still held their estimated wire capacitors, which LVS refuses as ideal elements. A drawn cell carries no estimate, because its extraction gives the real wiring.
+
+Resistance-extracted node names
+   The names of the pieces of a resistance-extracted net change from one extraction to the next, so a deck written against one extraction probed the wrong nodes of another. The rail run now simulates the exact netlist whose nodes it probes.
+
 Benches
 -------
 
@@ -65,16 +128,30 @@ Measures not seen by .control
 Analyses run twice
    In batch mode ngspice runs a netlist .tran again after the .control block. The second run found the co-simulation already used and simulated zeros. Every analysis now sits inside .control.
 
+Flip-flops resolved wrongly at the default tolerance
+   The whole circuit with the synthesized search on the kit's transistors (benches/top_gates.sp) stayed in its settling state after the restart at ss_cold, and its first search took 9 clocks longer than the RTL. The synthesized Verilog matched the RTL cycle for cycle in Icarus, restart included, so the netlist was right. The search alone on transistors at tt, with an ideal supply, stepped its code from 24 to 40 in the second search, and with reltol=1e-4 it stepped to 32 as it should. The kit's flip-flops had resolved to the wrong state under the default tolerance. The two gate-level benches (idle and top_gates) run with reltol=1e-4, which doubles their run time. With it, ``make top-gates`` (2026-12-25, commit c4995d2, extracted core) calibrated to code 32 with 2.12 mV of error at ss_cold and to code 20 with 5.34 mV at ff_hot, in both the first search and the one after the restart, with ready after 2.26 and 2.31 us at ss_cold and 2.44 and 2.46 us at ff_hot, the same codes and times as the RTL in the top bench.
+
 Supply not saved in idle
    The idle deck's .save list left out v(vdd), from which it takes its threshold. It is saved.
+
+Trial inputs rounded
+   ``alter vreplica dc = $&input`` passed six digits, which rounded the comparator's trial inputs to 10 uV. Altering with the vector's name keeps full precision.
+
+Supply wiring of the drawn core
+-------------------------------
+
+``make rc-extract`` extracts bias_core with wiring resistance (Magic, through signoff extract with parasitics "rc", about 67,000 resistors) and runs the core bench on that netlist at tt without mismatch. In the run of 2026-12-25 on commit c4995d2 every output's mirror sources sat 0.6018 mV below the vdd port, with a worst difference of 1.1e-6 mV between outputs, and the spread was 0.0001% against 0 with capacitance only. The drop sits almost wholly in the shared path from the port to the metal 3 plate, and the point-symmetric placement gives every output the same share of the plate. The wiring therefore takes none of the third of the 2% that was kept for the layout.
 
 Run times
 ---------
 
-Timed once at tt on this machine, one ngspice thread each: the top bench runs 49 s, the idle bench 7.5 minutes with a 1 ns output step and 6 minutes with 10 ns (171.7 and 171.4 uA, so the bench uses 10 ns), the calibrated bench 14 s, the comparator bench 23 s and the startup bench about 10 s for both ramps. The first whole sign-off run took 7 minutes 52 seconds on 8 cores, led by the idle bench.
+Timed once at tt on this machine, one ngspice thread each: the top bench runs 49 s, the idle bench 7.5 minutes with a 1 ns output step and 6 minutes with 10 ns (171.7 and 171.4 uA, so the bench uses 10 ns), the calibrated bench 14 s, the comparator bench 23 s (4 s after its rework into a bisection) and the startup bench about 10 s for both ramps. The first whole sign-off run took 7 minutes 52 seconds on 8 cores, led by the idle bench.
+
+With the core extracted, the calibrated bench takes 34 s and the top bench about 100 s at tt, and the idle bench about 13 minutes since its tolerance was tightened. A run of .ci/run on a clean clone (2026-12-25, commit b42e661, 8 cores, nothing else running) took 24 minutes 6 seconds. The whole-circuit configuration took about 15 minutes of that, led by the idle bench, the crossings 8 minutes and the core under one minute.
 
 Open items
 ----------
 
 - The reference alone moves 0.025% for 10 mV of 1 MHz ripple at ss_cold, above its 0.02% share. The ripple row itself (0.2%) is met.
-- At ss_cold the 30-sample output spread of the bank alone reached 2.00% in a development run; the row is sampled at tt.
+- The matching rows are sampled at tt. The calibrated deck under 30 samples on the extracted core (signoff sim of bank_match on 2026-12-25, commit c4995d2) gave a spread of 0.35 to 1.32% and ripple of up to 0.159% at ss_cold, and a spread of 0.19 to 0.71% and ripple of up to 0.073% at ff_hot. Cold and slow therefore leaves the least room in both figures.
+- The extracted wiring couples the DAC's drain nodes onto iref (see the ripple entry above). It costs about half of the ripple figure's room at ss_cold and is not yet removed from the layout.

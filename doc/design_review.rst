@@ -96,5 +96,70 @@ Second reading
    * - S2
      - The matching row can pass on the schematic while unshared supply wiring in the drawn bank adds about 1% per millivolt of rail difference.
      - serious
-     - Not built yet. bank_match must run on the extracted bias_core with the resistance of its supply wiring, and the layout gets a share of the 2%.
-     - layout and its bank_match run, to come (pending)
+     - Output units sized for at most 1.33% on the schematic, which leaves a third of the 2% to the layout. The drawn bank is common-centroid under one supply plate, and every output's units have the same via stack to it.
+     - current_match and core_match on the extracted core in CI; the resistance extraction of ``make rc-extract`` (worst source-rail difference between outputs 1.1e-6 mV)
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row on the schematic. It was then read netlist by netlist and exercised by short runs with mismatch on, at the corners and at the crossings. The cases below are what the rows of the first cut did not see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With mismatch on, the comparator's offset had a sigma of 10.8 to 12.5 mV at tt and ff_hot against a budget of 8 mV, set by the 2/0.15 latch devices. The nominal offset row sees systematic offset only.
+     - serious
+     - Larger input pair and latch. The yield budget now takes a sigma of at most 5 mV.
+     - comparator_sigma row (30 samples at tt and ff_hot)
+   * - F2
+     - Mismatch between the replica's quarter-size tail mirror and feed and each slice moved the slices' common mode together by a sigma of about 20 mV, and the next slice's tail cascode kept 31 to 42 mV at ss, -40 C, 1.62 V with low resistors.
+     - serious
+     - The replica keeps its quarter scale, with a tail mirror of several times the gate area at the slice's current density and a feed of more bank units inside the common-centroid array.
+     - slice_cm row (30 samples at tt), crossing_tail_margin_mismatch row (30 samples at ss_cold_rlow)
+   * - F3
+     - current_match read 1.95% of 2% on the schematic, which leaves the drawn bank well under a millivolt of rail difference to spend.
+     - serious
+     - Larger output units, with the gate line's speed won back by the master's current density. The bank is drawn common-centroid with symmetric rails.
+     - current_match and core_match on the extracted core, step_settle row
+   * - F4
+     - The master cascode sat in triode at ff_hot (-66 mV of margin) and at the fast, 105 C, 1.62 V crossing.
+     - serious
+     - A cascode bias diode at the cascode's length and a few times its current density.
+     - bank_margin row at every corner and crossing
+   * - F5
+     - Ready rose on the clock that turned the half cell off, so the outputs still moved by about 0.8% after ready.
+     - minor
+     - Ready rises two clocks after the half cell turns off.
+     - ready_time at every corner; logic bench, to come (pending)
+   * - F6
+     - The comparator bench averaged its two flips and timed only decisions that changed the output, so neither hysteresis nor a one-sided failure showed.
+     - minor
+     - The bench sweeps 45 mV each way, prints the hysteresis and times both edges at 5 mV beyond each sample's own offset.
+     - comparator bench (offset_mv, hysteresis_mv, decision_ns)
+   * - F7
+     - With the code held, the calibrated error drifts by about -1.7 mV/K at tt.
+     - minor
+     - Background retrim is later work. The datasheet states the temperature change that leaves the 30 mV window.
+     - datasheet sweep with the code held, to come (pending)
+   * - F8
+     - Mismatch moved the calibrated code by a sigma of about 3.5 codes, and the fast, 105 C, 1.62 V crossing calibrates at code 10.
+     - minor
+     - The range to spare is checked under mismatch at the crossings with the lowest and highest codes.
+     - crossing_trim_range_mismatch row (30 samples at ff_hot_lowv and ff_cold)
+   * - F9
+     - The synthesized search used sky130_fd_sc_hd__lpflow_isobufsrc_1, which the stock flow keeps out.
+     - minor
+     - The idle bench simulates a netlist synthesized with the flow's own cell exclusions.
+     - flow and idle bench, to come (pending)
+   * - F10
+     - The comparator latch carries 50 fF per side so that implicit steps stay inside its regeneration.
+     - minor
+     - Kept. Decisions take at most 1.5 ns of the 50 ns available at every corner and crossing.
+     - comparator_decision row at every corner and crossing

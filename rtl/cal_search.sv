@@ -49,6 +49,7 @@ module cal_search #(
   logic [4:0] settle_count;
   logic [1:0] phase;
   logic [3:0] steps;
+  logic [1:0] quiet_count;
   logic       above;
   logic       decide;
 
@@ -62,6 +63,7 @@ module cal_search #(
       settle_count <= '0;
       phase <= '0;
       steps <= '0;
+      quiet_count <= '0;
       code <= FIRST_COARSE;
       half <= 1'b1;
       strobe <= 1'b0;
@@ -70,6 +72,7 @@ module cal_search #(
       // phase and steps are set again on the way into each phase
       state <= SETTLE;
       settle_count <= '0;
+      quiet_count <= '0;
       code <= FIRST_COARSE;
       half <= 1'b1;
       ready <= 1'b0;
@@ -146,9 +149,11 @@ module cal_search #(
           end
         end
 
+        // the outputs move when the half cell turns off, so ready waits two clocks for them
         DONE: begin
           half <= 1'b0;
-          ready <= 1'b1;
+          if (quiet_count == 2'd2) ready <= 1'b1;
+          else quiet_count <= quiet_count + 2'd1;
         end
 
         default: state <= SETTLE;

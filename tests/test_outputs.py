@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from measure.outputs import ripple_pct, spread_pct, tail_margin_mv
+from measure.outputs import inside_supply, ripple_pct, saturation_margin_mv, slice_cm_mv, spread_pct, step_error_lsb
 from measure.waveform import MeasureError
 
 EVEN = [100e-6] * 7
@@ -44,17 +46,84 @@ def test_wrong_outputs_fail(currents):
         ripple_pct([0.0] * len(currents), currents)
 
 
-def test_tail_margin_picks_the_smallest_either_order():
+def test_margin_picks_the_smallest_either_order():
     devices = [(0.30, 0.10), (0.20, 0.12), (0.25, 0.05)]
-    assert tail_margin_mv(devices) == pytest.approx(80)
-    assert tail_margin_mv(list(reversed(devices))) == pytest.approx(80)
+    assert saturation_margin_mv(devices) == pytest.approx(80)
+    assert saturation_margin_mv(list(reversed(devices))) == pytest.approx(80)
 
 
-def test_tail_margin_goes_negative_out_of_saturation():
-    assert tail_margin_mv([(0.08, 0.10), (0.3, 0.1)]) == pytest.approx(-20)
+def test_margin_goes_negative_out_of_saturation():
+    assert saturation_margin_mv([(0.08, 0.10), (0.3, 0.1)]) == pytest.approx(-20)
 
 
 @pytest.mark.parametrize("devices", [[], [(0.0, 0.1)], [(0.2, -0.1)]])
-def test_tail_margin_refuses_garbled_devices(devices):
+def test_margin_refuses_garbled_devices(devices):
     with pytest.raises(MeasureError):
-        tail_margin_mv(devices)
+        saturation_margin_mv(devices)
+
+
+def test_nets_inside_the_supply_pass():
+    inside_supply([0.3, 0.9, 1.7], 1.8)
+
+
+@pytest.mark.parametrize("voltages", [[], [0.9, 0.0], [0.0, 0.9], [0.9, 1.8]])
+def test_a_net_at_ground_or_the_supply_fails(voltages):
+    with pytest.raises(MeasureError):
+        inside_supply(voltages, 1.8)
+
+
+def test_slice_cm_of_a_common_shift():
+    outputs = [(1.21, 1.19)] * 8
+    assert slice_cm_mv(outputs, 1.8) == pytest.approx(0.0, abs=1e-9)
+    assert slice_cm_mv([(1.22, 1.20)] * 8, 1.8) == pytest.approx(10.0)
+    assert slice_cm_mv([(1.18, 1.16)] * 8, 1.8) == pytest.approx(30.0)
+
+
+def test_slice_cm_averages_the_slices_either_order():
+    outputs = [(1.2, 1.2)] * 7 + [(1.28, 1.28)]
+    assert slice_cm_mv(outputs, 1.8) == pytest.approx(10.0)
+    assert slice_cm_mv(list(reversed(outputs)), 1.8) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("outputs, vdd", [([(1.2, 1.2)] * 7, 1.8), ([(1.2, 1.2)] * 7 + [(0.0, 1.2)], 1.8),
+                                          ([(1.2, 1.2)] * 8, 0.0), ([(1.2, 1.9)] * 8, 1.8)])
+def test_slice_cm_refuses_garbled_outputs(outputs, vdd):
+    with pytest.raises(MeasureError):
+        slice_cm_mv(outputs, vdd)
+
+
+def settling(tau, size, rising=True):
+    time = [index * 1e-9 for index in range(601)]
+    sign = 1 if rising else -1
+    values = [50e-6 if t <= 100e-9 else 50e-6 + sign * size * (1 - math.exp(-(t - 100e-9) / tau)) for t in time]
+    return time, values
+
+
+def expected(taus_settled, taus_held, size):
+    return size * (math.exp(-taus_settled) - math.exp(-taus_held)) / (1 - math.exp(-taus_held))
+
+
+def test_step_error_of_one_time_constant():
+    time, values = settling(50e-9, 1e-6)
+    assert step_error_lsb(time, values, 100e-9, 1, 50e-9, 400e-9) == pytest.approx(expected(1, 8, 1), rel=1e-3)
+    time, values = settling(50e-9, 1e-6, rising=False)
+    assert step_error_lsb(time, values, 100e-9, -1, 50e-9, 400e-9) == pytest.approx(expected(1, 8, 1), rel=1e-3)
+
+
+def test_step_error_counts_in_lsb_of_the_step():
+    time, values = settling(50e-9, 8e-6)
+    assert step_error_lsb(time, values, 100e-9, 8, 100e-9, 400e-9) == pytest.approx(expected(2, 8, 8), rel=1e-3)
+
+
+@pytest.mark.parametrize("code_step, settle, hold", [(-1, 50e-9, 400e-9), (0, 50e-9, 400e-9),
+                                                     (1, 500e-9, 400e-9), (1, 50e-9, 900e-9)])
+def test_step_error_refuses_a_wrong_step(code_step, settle, hold):
+    time, values = settling(50e-9, 1e-6)
+    with pytest.raises(MeasureError):
+        step_error_lsb(time, values, 100e-9, code_step, settle, hold)
+
+
+def test_step_error_refuses_a_flat_record():
+    time = [index * 1e-9 for index in range(601)]
+    with pytest.raises(MeasureError):
+        step_error_lsb(time, [50e-6] * len(time), 100e-9, 1, 50e-9, 400e-9)

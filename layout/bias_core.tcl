@@ -1,0 +1,787 @@
+# unit counts and sizes: total w, l (um) and fingers
+array set size {
+    dac_unit    {0.42 6 1}
+    mirror      {12 2.5 1}
+    cascode     {48 0.5 4}
+    switch      {1 0.15 1}
+    inverter_n  {0.42 0.15 1}
+    inverter_p  {0.84 0.15 1}
+    bias_feed   {12 2.5 1}
+    bias_sink   {10 2 1}
+    bias_diode  {7 2.5 1}
+}
+array set count {
+    dac_master 9  dac_base 27  dac_half 2
+    bank_master 2  bank_output 4  bank_replica 2
+}
+set dac_rows 13
+set bank_rows 2
+set outputs 8
+set bits 6
+
+set out_dir build/layout
+
+# geometry helpers, all in um
+proc on_grid {x} {
+    return [format %.3f [expr {round($x * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+# vias centred on a point; the lower and upper metals take their extra
+# enclosure along h or v, which should be the direction of their wires
+proc via1 {x y {lower v} {upper h}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach {layer along} [list metal1 $lower metal2 $upper] {
+        if {$along eq "h"} {
+            rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        } else {
+            rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+proc via2 {x y {lower h} {upper v}} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    if {$lower eq "h"} {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    } else {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    }
+    if {$upper eq "h"} {
+        rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    } else {
+        rect metal3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
+    }
+}
+
+proc via3 {x y {lower v}} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    if {$lower eq "h"} {
+        rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    } else {
+        rect metal3 [expr {$x - 0.16}] [expr {$y - 0.21}] [expr {$x + 0.16}] [expr {$y + 0.21}]
+    }
+}
+
+# tall via areas along a vertical metal1 strip, up to metal3
+proc strip_stack {x y1 y2} {
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
+    rect via2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+    rect metal2 [expr {$x - 0.14}] [expr {$y1 - 0.045}] [expr {$x + 0.14}] [expr {$y2 + 0.045}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y1 - 0.025}] [expr {$x + 0.165}] [expr {$y2 + 0.025}]
+}
+
+# substrate or well tie along x, centred on y
+proc tap {kind x1 x2 y} {
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    rect $diffusion $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 + 0.06}] [expr {$y - 0.235}] [expr {$x2 - 0.06}] [expr {$y + 0.235}]
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    label $name c $layer
+    port make
+}
+
+# device cells from the kit's generators, with the gate, gate contact and
+# gate pad boxes measured relative to the cell origin
+proc probe {layer x1 y1 x2 y2} {
+    set unit [cif scale out]
+    select top cell
+    box values [expr {round($x1 / $unit)}] [expr {round($y1 / $unit)}] [expr {round($x2 / $unit)}] [expr {round($y2 / $unit)}]
+    select clear
+    select area $layer
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    if {$x2 - $x1 <= 1} {return {}}
+    return [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+}
+
+proc device {model w l args} {
+    set key [list $model $w $l {*}$args]
+    if {[info exists ::devices($key)]} {return $::devices($key)}
+    set cell [magic::gencell_makecell sky130::$model w $w l $l m 1 guard 0 nf 1 {*}$args]
+    load $cell
+    set gate [probe [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt} \
+        [string range $model 14 end]] -100 -100 100 100]
+    lassign $gate gx1 gy1 gx2 gy2
+    set pad [probe polycont -100 $gy2 100 100]
+    if {$pad eq {}} {set pad [probe polycont -100 -100 100 $gy1]}
+    if {$gate eq {} || $pad eq {}} {error "no gate or gate contact found in $cell"}
+    load bias_core
+    set ::devices($key) [dict create cell $cell gate $gate contact $pad]
+    return $::devices($key)
+}
+
+# a placed device, addressed by its gate centre
+proc place {model w l x y args} {
+    set record [device $model $w $l {*}$args]
+    lassign [dict get $record gate] gx1 gy1 gx2 gy2
+    set cx [expr {$x - ($gx1 + $gx2) / 2.0}]
+    set cy [expr {$y - ($gy1 + $gy2) / 2.0}]
+    box values [on_grid $cx]um [on_grid $cy]um [on_grid $cx]um [on_grid $cy]um
+    getcell [dict get $record cell] child 0 0
+    set half_l [expr {($gx2 - $gx1) / 2.0}]
+    set half_w [expr {($gy2 - $gy1) / 2.0}]
+    set fingers [expr {[dict exists $args nf] ? [dict get $args nf] : 1}]
+    set strips {}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        lappend strips [expr {$x - $half_l - 0.145 + $strip * ($l + 0.29)}]
+    }
+    lassign [dict get $record contact] px1 py1 px2 py2
+    set px1 [expr {$px1 + $cx}]
+    set px2 [expr {$px2 + $cx}]
+    set py1 [expr {$py1 + $cy}]
+    set py2 [expr {$py2 + $cy}]
+    return [dict create x $x y $y l $half_l w $half_w \
+        left [expr {$x - $half_l - 0.145}] right [expr {$x + $half_l + 0.145}] \
+        bottom [expr {$y - $half_w}] top [expr {$y + $half_w}] strips $strips \
+        pad [list [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]] \
+        contact [list $px1 $py1 $px2 $py2]]
+}
+
+# metal1 from a source or drain strip out to y
+proc strip_to {device side y} {
+    set x [dict get $device $side]
+    set from [dict get $device [expr {$y < [dict get $device y] ? "top" : "bottom"}]]
+    rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+}
+
+# a dummy's gates tied through local interconnect to one of its strips
+proc tie_gate {device side} {
+    lassign [dict get $device contact] cx1 cy1 cx2 cy2
+    rect locali [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
+    set x [dict get $device $side]
+    set y1 [expr {min($cy1, [dict get $device y])}]
+    set y2 [expr {max($cy2, [dict get $device y])}]
+    if {$side eq "right"} {
+        rect locali [expr {$cx2 - 0.1}] $y1 [expr {$x + 0.085}] $y2
+    } else {
+        rect locali [expr {$x - 0.085}] $y1 [expr {$cx1 + 0.1}] $y2
+    }
+}
+
+# point-symmetric placement: every group takes positions in pairs mirrored
+# through the array centre, interleaved from the centre outward so that each
+# group spreads over the whole array. The smallest odd group takes the centre,
+# the odd units of two other groups share a pair, and a lead group takes the
+# innermost pairs.
+proc centroid {rows columns pitch_x pitch_y groups {lead {}}} {
+    set centre_row [expr {($rows - 1) / 2.0}]
+    set centre_column [expr {($columns - 1) / 2.0}]
+    set pairs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set partner_row [expr {$rows - 1 - $row}]
+            set partner_column [expr {$columns - 1 - $column}]
+            if {$row * $columns + $column >= $partner_row * $columns + $partner_column} continue
+            set distance [expr {hypot(($column - $centre_column) * $pitch_x, ($row - $centre_row) * $pitch_y)}]
+            lappend pairs [list $distance $row $column $partner_row $partner_column]
+        }
+    }
+    set pairs [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $pairs]]]
+
+    set pattern [dict create]
+    set odd {}
+    foreach {name units} $groups {
+        set index($name) 0
+        if {$units % 2} {lappend odd [list $name $units]}
+    }
+    set odd [lsort -integer -index 1 $odd]
+    if {[llength $odd] && $rows % 2 == 1 && $columns % 2 == 1} {
+        set name [lindex $odd 0 0]
+        dict set pattern "[expr {int($centre_row)}],[expr {int($centre_column)}]" [list $name 0]
+        incr index($name)
+        set odd [lrange $odd 1 end]
+    }
+    set wanted {}
+    foreach {name units} $groups {
+        lappend wanted [list $name] [expr {($units - $index($name)) / 2}]
+    }
+    foreach {first second} $odd {
+        lappend wanted [list [lindex $first 0] [lindex $second 0]] 1
+    }
+
+    set total 0
+    foreach {entry count} $wanted {incr total $count}
+    if {$total > [llength $pairs]} {error "array of $rows x $columns is too small for $groups"}
+    foreach {entry count} $wanted {set taken($entry) 0}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best {}
+        set best_deficit -1e9
+        foreach {entry count} $wanted {
+            if {$taken($entry) >= $count} continue
+            if {$entry eq $lead} {
+                set best $entry
+                break
+            }
+            set deficit [expr {($slot + 1.0) * $count / $total - $taken($entry)}]
+            if {$deficit > $best_deficit + 1e-9} {
+                set best $entry
+                set best_deficit $deficit
+            } elseif {abs($deficit - $best_deficit) <= 1e-9 && $taken($entry) % 2 == 1} {
+                set best $entry
+            }
+        }
+        incr taken($best)
+        lassign [lrange [lindex $pairs $slot] 1 end] row column partner_row partner_column
+        set owners [expr {[llength $best] == 2 ? $best : [list $best $best]}]
+        foreach {r c} [list $row $column $partner_row $partner_column] owner $owners {
+            if {$owner eq ""} continue
+            dict set pattern "$r,$c" [list $owner $index($owner)]
+            incr index($owner)
+        }
+    }
+    return $pattern
+}
+
+load bias_core
+
+# trim DAC unit array
+lassign $size(dac_unit) dac_w dac_l
+set dac_groups [list master $count(dac_master) base $count(dac_base)]
+for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+    lappend dac_groups b$bit [expr {1 << $bit}]
+}
+lappend dac_groups half $count(dac_half)
+set dac_units 0
+foreach {name units} $dac_groups {incr dac_units $units}
+if {$dac_rows % 2 == 0} {error "the DAC array needs an odd number of rows for its centre unit"}
+set dac_columns [expr {int(ceil(double($dac_units) / $dac_rows))}]
+if {$dac_columns % 2 == 0} {incr dac_columns}
+
+set dac_nets [list iref base]
+for {set bit 0} {$bit < $bits} {incr bit} {lappend dac_nets c$bit}
+lappend dac_nets ch hmid
+set track_pitch 0.7
+set dac_px [expr {max($dac_l + 1.38, [llength $dac_nets] * $track_pitch + 0.4)}]
+set dac_py [expr {$dac_w + 1.38}]
+set dac_pattern [centroid $dac_rows $dac_columns $dac_px $dac_py $dac_groups]
+
+set dac_x0 0.0
+set dac_y0 0.0
+set dac_width [expr {($dac_columns + 2) * $dac_px}]
+set dac_height [expr {($dac_rows + 2) * $dac_py + 0.47}]
+
+proc dac_nets {group index} {
+    switch -glob $group {
+        master {return {iref vss}}
+        base {return {base vss}}
+        b* {return [list c[string range $group 1 end] vss]}
+        half {return [expr {$index == 0 ? {ch hmid} : {hmid vss}}]}
+    }
+}
+
+array unset track_span
+for {set row 0} {$row < $dac_rows + 2} {incr row} {
+    set band [expr {$dac_y0 + $row * $dac_py}]
+    tap p [expr {$dac_x0 + 0.2}] [expr {$dac_x0 + $dac_width - 0.2}] [expr {$band + 0.235}]
+    set gate_y [expr {$band + 0.735 + $dac_w / 2.0}]
+    for {set column 0} {$column < $dac_columns + 2} {incr column} {
+        set left_edge [expr {$dac_x0 + $column * $dac_px}]
+        set x [expr {$left_edge + $dac_px / 2.0}]
+        set key "[expr {$row - 1}],[expr {$column - 1}]"
+        if {$row == 0 || $column == 0 || $row > $dac_rows || $column > $dac_columns || ![dict exists $dac_pattern $key]} {
+            set unit [place sky130_fd_pr__nfet_01v8 $dac_w $dac_l $x $gate_y topc 1 botc 0 viagate 0]
+            tie_gate $unit right
+            strip_to $unit left [expr {$band + 0.3}]
+            strip_to $unit right [expr {$band + 0.3}]
+            continue
+        }
+        lassign [dict get $dac_pattern $key] group index
+        lassign [dac_nets $group $index] drain source
+        set unit [place sky130_fd_pr__nfet_01v8 $dac_w $dac_l $x $gate_y topc 1 botc 0]
+        foreach {side net} [list left $drain right $source] {
+            if {$net eq "vss"} {
+                strip_to $unit $side [expr {$band + 0.3}]
+                continue
+            }
+            set from [dict get $unit $side]
+            set to [expr {$left_edge + 0.55 + [lsearch $dac_nets $net] * $track_pitch}]
+            via1 $from $gate_y v h
+            rect metal2 [expr {min($from, $to) - 0.16}] [expr {$gate_y - 0.14}] [expr {max($from, $to) + 0.16}] [expr {$gate_y + 0.14}]
+            via2 $to $gate_y h v
+            lappend track_span($column,$net) $gate_y
+        }
+        set gate_pad [dict get $unit pad]
+    }
+
+    # gate line, tied to the iref track of the middle column
+    if {$row >= 1 && $row <= $dac_rows} {
+        lassign $gate_pad -> pad_y1 -> pad_y2
+        set line_x1 [expr {$dac_x0 + 1.5 * $dac_px - $dac_l / 2.0}]
+        set line_x2 [expr {$dac_x0 + ($dac_columns + 0.5) * $dac_px + $dac_l / 2.0}]
+        rect metal1 $line_x1 $pad_y1 $line_x2 $pad_y2
+        set middle [expr {($dac_columns + 1) / 2}]
+        set tie_x [expr {$dac_x0 + $middle * $dac_px + 0.55}]
+        set tie_y [expr {($pad_y1 + $pad_y2) / 2.0}]
+        via1 $tie_x $tie_y h h
+        via2 $tie_x $tie_y h v
+        lappend track_span($middle,iref) $tie_y
+    }
+}
+
+# column tracks and the buses above the array
+set bus_y0 [expr {$dac_y0 + $dac_height + 0.6}]
+set bus_pitch 0.8
+foreach net $dac_nets {
+    set bus_y($net) [expr {$bus_y0 + [lsearch $dac_nets $net] * $bus_pitch}]
+    rect metal2 $dac_x0 [expr {$bus_y($net) - 0.2}] [expr {$dac_x0 + $dac_width}] [expr {$bus_y($net) + 0.2}]
+}
+foreach key [array names track_span] {
+    lassign [split $key ,] column net
+    set x [expr {$dac_x0 + $column * $dac_px + 0.55 + [lsearch $dac_nets $net] * $track_pitch}]
+    set low [tcl::mathfunc::min {*}$track_span($key)]
+    rect metal3 [expr {$x - 0.19}] [expr {$low - 0.19}] [expr {$x + 0.19}] [expr {$bus_y($net) + 0.19}]
+    via2 $x $bus_y($net) h v
+}
+set bus_top [expr {$bus_y0 + ([llength $dac_nets] - 1) * $bus_pitch + 0.2}]
+
+# ground straps on both sides of the array
+set rail_count [expr {$dac_rows + 3}]
+foreach {x1 x2} [list [expr {$dac_x0 - 1.4}] [expr {$dac_x0 + 0.3}] [expr {$dac_x0 + $dac_width - 0.3}] [expr {$dac_x0 + $dac_width + 1.4}]] {
+    for {set row 0} {$row < $rail_count} {incr row} {
+        set y [expr {$dac_y0 + $row * $dac_py + 0.235}]
+        rect metal1 $x1 [expr {$y - 0.235}] $x2 [expr {$y + 0.235}]
+    }
+}
+rect metal1 [expr {$dac_x0 - 1.4}] $dac_y0 [expr {$dac_x0 - 0.6}] $dac_height
+rect metal1 [expr {$dac_x0 + $dac_width + 0.6}] $dac_y0 [expr {$dac_x0 + $dac_width + 1.4}] $dac_height
+
+# steering switches, complement inverters and cascode bias
+# rows from the bottom: A switches to isum, B switches to vdd, C inverter
+# nfets and bias sinks over a ground tie, D inverter and bias pfets in a well
+lassign $size(switch) switch_w switch_l
+lassign $size(inverter_n) inverter_nw inverter_nl
+lassign $size(inverter_p) inverter_pw inverter_pl
+lassign $size(bias_feed) bias_pw bias_pl
+lassign $size(bias_sink) bias_sw bias_sl
+lassign $size(bias_diode) bias_dw bias_dl
+
+set cells {}
+for {set bit 0} {$bit < $bits} {incr bit} {lappend cells [list c$bit b$bit b${bit}n]}
+lappend cells {ch half halfn}
+set bias_l [expr {max($bias_sl, $bias_pl, $bias_dl)}]
+set bias_x [expr {$dac_x0 + 1.5 + $bias_l / 2.0}]
+set bias_pitch [expr {$bias_l + 1.6}]
+set nbias_x [expr {$bias_x + $bias_pitch + $bias_l / 2.0 + 0.9}]
+set vcp_x [expr {$nbias_x + $track_pitch}]
+set isum_x [expr {$nbias_x + 2 * $track_pitch}]
+
+# Each switch column sits over a DAC column, with its track for the steered
+# node on that column's second track position. Below a bus only the tracks of
+# lower buses can run there, so the switch tracks meet no DAC track.
+set base_x [expr {$dac_x0 + ceil(($isum_x + 0.8 - $dac_x0) / $dac_px) * $dac_px}]
+set bit_x0 [expr {$base_x + $dac_px}]
+set block_x0 [expr {$dac_x0 + 0.5}]
+set block_x1 [expr {$bit_x0 + [llength $cells] * $dac_px}]
+if {$block_x1 > $dac_x0 + $dac_width} {error "switch columns run past the DAC array"}
+
+proc row_top {band widths pad} {
+    return [expr {$band + 0.735 + [tcl::mathfunc::max {*}$widths] + $pad + 0.2}]
+}
+set row_a [expr {$bus_top + 0.6}]
+set row_b [row_top $row_a [list $switch_w] 0.39]
+set row_c [row_top $row_b [list $switch_w] 0.39]
+set row_d [expr {[row_top $row_c [list $inverter_nw $bias_sw] 0.39] + 0.5}]
+set block_top [row_top $row_d [list $inverter_pw $bias_pw $bias_dw] 0.435]
+
+foreach band [list $row_a $row_b $row_c $row_d] {
+    if {$band == $row_c} {
+        tap p [expr {$block_x0 - 0.5}] [expr {$block_x1 + 0.5}] [expr {$band + 0.235}]
+    } elseif {$band == $row_d} {
+        tap n [expr {$block_x0 - 0.5}] [expr {$block_x1 + 0.5}] [expr {$band + 0.235}]
+    } else {
+        rect metal1 [expr {$block_x0 - 0.44}] $band [expr {$block_x1 + 0.44}] [expr {$band + 0.47}]
+    }
+}
+rect nwell [expr {$block_x0 - 0.7}] [expr {$row_d - 0.2}] [expr {$block_x1 + 0.7}] [expr {$block_top + 0.1}]
+
+# device whose strips bottom out 0.735 above the band
+proc row_device {model w l x band args} {
+    return [place $model $w $l $x [expr {$band + 0.735 + $w / 2.0}] topc 1 botc 0 {*}$args]
+}
+
+# strip or gate pad to a vertical track through a metal2 stub
+proc to_track {device what track_x {offset 0}} {
+    if {$what eq "pad"} {
+        lassign [dict get $device pad] x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        via1 $x $y h h
+    } else {
+        set x [dict get $device $what]
+        set y [expr {[dict get $device y] + $offset}]
+        via1 $x $y v h
+    }
+    rect metal2 [expr {min($x, $track_x) - 0.16}] [expr {$y - 0.14}] [expr {max($x, $track_x) + 0.16}] [expr {$y + 0.14}]
+    via2 $track_x $y h v
+    return $y
+}
+
+# diode: strip tied to the gate pad in metal1
+proc diode {device side} {
+    lassign [dict get $device pad] x1 y1 x2 y2
+    set x [dict get $device $side]
+    if {$side eq "left"} {
+        rect metal1 [expr {$x - 0.115}] [dict get $device bottom] [expr {$x1 + 0.3}] $y2
+    } else {
+        rect metal1 [expr {$x2 - 0.3}] [dict get $device bottom] [expr {$x + 0.115}] $y2
+    }
+}
+
+# vertical metal3 track, never shorter than its minimum area allows
+proc track {x y1 y2} {
+    if {abs($y2 - $y1) < 0.4} {
+        set y1 [expr {($y1 + $y2) / 2.0 - 0.2}]
+        set y2 [expr {$y1 + 0.4}]
+    }
+    rect metal3 [expr {$x - 0.19}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.19}] [expr {max($y1, $y2) + 0.19}]
+}
+
+set port_line_y0 [expr {$block_top + 0.8}]
+set port_line_pitch 0.9
+set port_lines {}
+
+foreach cell $cells {
+    lassign $cell steered gate
+    set left_edge [expr {$bit_x0 + [lsearch $cells $cell] * $dac_px}]
+    set x [expr {$left_edge + 0.6}]
+    set c_x [expr {$left_edge + 0.55 + $track_pitch}]
+    set b_x [expr {$left_edge + 0.55 + 2 * $track_pitch}]
+    set bn_x [expr {$left_edge + 0.55 + 3 * $track_pitch}]
+
+    set to_isum [row_device sky130_fd_pr__nfet_01v8 $switch_w $switch_l $x $row_a]
+    strip_to $to_isum left [expr {$row_a + 0.2}]
+    to_track $to_isum right $c_x
+    set pa [to_track $to_isum pad $b_x]
+
+    set to_vdd [row_device sky130_fd_pr__nfet_01v8 $switch_w $switch_l $x $row_b]
+    strip_to $to_vdd left [expr {$row_b + 0.2}]
+    set yb [to_track $to_vdd right $c_x]
+    set pb [to_track $to_vdd pad $bn_x]
+
+    set inverter_n [row_device sky130_fd_pr__nfet_01v8 $inverter_nw $inverter_nl $x $row_c]
+    strip_to $inverter_n right [expr {$row_c + 0.2}]
+    to_track $inverter_n left $bn_x
+    to_track $inverter_n pad $b_x
+
+    set inverter_p [row_device sky130_fd_pr__pfet_01v8 $inverter_pw $inverter_pl $x $row_d]
+    strip_to $inverter_p right [expr {$row_d + 0.2}]
+    set yd [to_track $inverter_p left $bn_x]
+    to_track $inverter_p pad $b_x
+
+    track $c_x $bus_y($steered) $yb
+    via2 $c_x $bus_y($steered) h v
+    track $bn_x $pb $yd
+    set line_y [expr {$port_line_y0 + [llength $port_lines] * $port_line_pitch}]
+    track $b_x $pa $line_y
+    via3 $b_x $line_y v
+    lappend port_lines [list $gate $b_x $line_y]
+}
+
+# base switch, always on
+set base_switch [row_device sky130_fd_pr__nfet_01v8 $switch_w $switch_l [expr {$base_x + 0.6}] $row_a]
+strip_to $base_switch left [expr {$row_a + 0.2}]
+set y [to_track $base_switch right [expr {$base_x + 0.55}]]
+track [expr {$base_x + 0.55}] $bus_y(base) $y
+via2 [expr {$base_x + 0.55}] $bus_y(base) h v
+lassign [dict get $base_switch pad] x1 y1 x2 y2
+rect metal1 $x1 $y1 $x2 [expr {$row_b + 0.3}]
+
+# cascode bias
+set sink_diode [row_device sky130_fd_pr__nfet_01v8 $bias_sw $bias_sl $bias_x $row_c]
+strip_to $sink_diode right [expr {$row_c + 0.2}]
+diode $sink_diode left
+set nd_y [to_track $sink_diode left $nbias_x [expr {0.16 - $bias_sw / 2.0}]]
+
+set sink [row_device sky130_fd_pr__nfet_01v8 $bias_sw $bias_sl [expr {$bias_x + $bias_pitch}] $row_c]
+strip_to $sink right [expr {$row_c + 0.2}]
+set ns_y [to_track $sink left $vcp_x [expr {$bias_sw / 2.0 - 0.16}]]
+set ns_pad [to_track $sink pad $nbias_x]
+
+set feed [row_device sky130_fd_pr__pfet_01v8_lvt $bias_pw $bias_pl $bias_x $row_d]
+strip_to $feed right [expr {$row_d + 0.2}]
+set pb_y [to_track $feed left $nbias_x]
+to_track $feed pad $isum_x
+
+set cascode_diode [row_device sky130_fd_pr__pfet_01v8_lvt $bias_dw $bias_dl [expr {$bias_x + $bias_pitch}] $row_d]
+strip_to $cascode_diode right [expr {$row_d + 0.2}]
+diode $cascode_diode left
+set pc_y [to_track $cascode_diode left $vcp_x]
+
+track $nbias_x $nd_y $pb_y
+track $nbias_x $ns_pad $pb_y
+set rail_a_y [expr {$row_a + 0.235}]
+via1 $isum_x $rail_a_y h h
+via2 $isum_x $rail_a_y h v
+
+# bank of cascoded mirror units, each a fingered mirror device under its
+# cascode; the metal1 bar between the two devices is the unit's own mid node
+lassign $size(mirror) mirror_w mirror_l mirror_nf
+lassign $size(cascode) cascode_w cascode_l cascode_nf
+set mirror_finger [expr {double($mirror_w) / $mirror_nf}]
+set cascode_finger [expr {double($cascode_w) / $cascode_nf}]
+set bank_groups [list master $count(bank_master)]
+for {set output 0} {$output < $outputs} {incr output} {lappend bank_groups o$output $count(bank_output)}
+lappend bank_groups rep $count(bank_replica)
+array set bank_net {master {master isum} rep {srep irep}}
+for {set output 0} {$output < $outputs} {incr output} {set bank_net(o$output) [list s$output iout$output]}
+
+set needed 0
+foreach {name units} $bank_groups {incr needed $units}
+set bank_columns [expr {int(ceil(double($needed) / $bank_rows))}]
+if {($bank_rows * $bank_columns - $needed) % 2 && ($bank_rows % 2 == 0 || $bank_columns % 2 == 0)} {incr bank_columns}
+
+set mirror_span [expr {$mirror_nf * $mirror_l + ($mirror_nf - 1) * 0.29 + 0.58}]
+set cascode_span [expr {$cascode_nf * $cascode_l + ($cascode_nf - 1) * 0.29 + 0.58}]
+set bank_px [expr {max($mirror_span, $cascode_span) + 0.8}]
+set bank_py [expr {$mirror_finger + $cascode_finger + 2.34}]
+set bank_pattern [centroid $bank_rows $bank_columns $bank_px $bank_py $bank_groups master]
+
+set left_nets {isum vcp}
+foreach {name units} $bank_groups {
+    if {$units > 1} {lappend left_nets [lindex $bank_net($name) 0]}
+}
+set right_nets {}
+foreach {name units} $bank_groups {
+    if {$name ne "master"} {lappend right_nets [lindex $bank_net($name) 1]}
+}
+
+set bank_x0 [expr {$isum_x + 0.6}]
+set bank_y0 [expr {$port_line_y0 + [llength $port_lines] * $port_line_pitch + 1.5}]
+set bank_width [expr {($bank_columns + 2) * $bank_px}]
+set bank_rows_all [expr {$bank_rows + 2}]
+set bank_height [expr {$bank_rows_all * $bank_py + 0.47}]
+set bank_x1 [expr {$bank_x0 + $bank_width}]
+foreach net $left_nets {
+    set vertical($net) [expr {$bank_x0 - 0.6 - [lsearch $left_nets $net] * $track_pitch}]
+}
+foreach net $right_nets {
+    set vertical($net) [expr {$bank_x1 + 0.6 + [lsearch $right_nets $net] * $track_pitch}]
+}
+array unset vertical_span
+
+proc bank_track {net y} {
+    global left_nets right_nets vertical vertical_span bank_x0 bank_x1
+    set x1 [expr {$net in $left_nets ? $vertical($net) - 0.2 : $bank_x0}]
+    set x2 [expr {$net in $right_nets ? $vertical($net) + 0.2 : $bank_x1}]
+    rect metal2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+    via2 $vertical($net) $y h v
+    lappend vertical_span($net) $y
+}
+
+for {set row 0} {$row < $bank_rows_all} {incr row} {
+    set band [expr {$bank_y0 + $row * $bank_py}]
+    set mirror_y [expr {$band + 1.105 + $mirror_finger / 2.0}]
+    set cascode_y [expr {$band + 1.105 + $mirror_finger + 0.6 + $cascode_finger / 2.0}]
+    set bar_y1 [expr {$band + 1.105 + $mirror_finger + 0.15}]
+    set bar_y2 [expr {$bar_y1 + 0.3}]
+    set supply_y1 [expr {$mirror_y - $mirror_finger / 2.0 + 0.1}]
+    set supply_y2 [expr {$supply_y1 + 1.1}]
+    set active [expr {$row >= 1 && $row <= $bank_rows}]
+
+    # mid-node tracks over the mirrors, output tracks over the cascodes
+    array unset track_y
+    if {$active} {
+        set mid_nets {}
+        set out_nets {}
+        for {set column 1} {$column <= $bank_columns} {incr column} {
+            set key "[expr {$row - 1}],[expr {$column - 1}]"
+            if {![dict exists $bank_pattern $key]} continue
+            set group [lindex [dict get $bank_pattern $key] 0]
+            lassign $bank_net($group) mid_net out_net
+            if {[dict get $bank_groups $group] > 1 && $mid_net ni $mid_nets} {lappend mid_nets $mid_net}
+            if {$out_net ni $out_nets} {lappend out_nets $out_net}
+        }
+        set mid_y0 [expr {$supply_y2 + 0.045 + 0.28}]
+        set mid_room [expr {int(($mirror_y + $mirror_finger / 2.0 - 0.16 - $mid_y0) / 0.48) + 1}]
+        set out_y0 [expr {$cascode_y - $cascode_finger / 2.0 + 0.3}]
+        set out_room [expr {int(($cascode_y + $cascode_finger / 2.0 - 0.3 - $out_y0) / 0.48) + 1}]
+        if {[llength $mid_nets] > $mid_room || [llength $out_nets] > $out_room} {
+            error "bank row $row needs [llength $mid_nets] and [llength $out_nets] tracks, its units hold $mid_room and $out_room"
+        }
+        foreach net $mid_nets {
+            set track_y($net) [expr {$mid_y0 + [lsearch $mid_nets $net] * 0.48}]
+            bank_track $net $track_y($net)
+        }
+        foreach net $out_nets {
+            set track_y($net) [expr {$out_y0 + [lsearch $out_nets $net] * 0.48}]
+            bank_track $net $track_y($net)
+        }
+    }
+
+    for {set column 0} {$column < $bank_columns + 2} {incr column} {
+        set x [expr {$bank_x0 + ($column + 0.5) * $bank_px}]
+        set key "[expr {$row - 1}],[expr {$column - 1}]"
+        set dummy [expr {!$active || $column == 0 || $column > $bank_columns || ![dict exists $bank_pattern $key]}]
+        set gate_vias [expr {$dummy ? 0 : 100}]
+        set mirror [place sky130_fd_pr__pfet_01v8_lvt $mirror_finger $mirror_l $x $mirror_y nf $mirror_nf topc 0 botc 1 viagate $gate_vias]
+        set cascode [place sky130_fd_pr__pfet_01v8_lvt $cascode_finger $cascode_l $x $cascode_y nf $cascode_nf topc 1 botc 0 viagate $gate_vias]
+        set mirror_strips [dict get $mirror strips]
+        set cascode_strips [dict get $cascode strips]
+        set bar_x1 [expr {min([lindex $mirror_strips 0], [lindex $cascode_strips 0]) - 0.115}]
+        set bar_x2 [expr {max([lindex $mirror_strips end], [lindex $cascode_strips end]) + 0.115}]
+        rect metal1 $bar_x1 $bar_y1 $bar_x2 $bar_y2
+        foreach strip $mirror_strips {
+            if {[lsearch $mirror_strips $strip] % 2 == 0 || $dummy} {
+                rect metal1 [expr {$strip - 0.115}] [expr {$mirror_y + $mirror_finger / 2.0 - 0.1}] [expr {$strip + 0.115}] $bar_y2
+            }
+            if {[lsearch $mirror_strips $strip] % 2 == 1} {
+                strip_stack $strip $supply_y1 $supply_y2
+            }
+        }
+        foreach strip $cascode_strips {
+            if {[lsearch $cascode_strips $strip] % 2 == 0 || $dummy} {
+                rect metal1 [expr {$strip - 0.115}] $bar_y1 [expr {$strip + 0.115}] [expr {$cascode_y - $cascode_finger / 2.0 + 0.1}]
+            }
+        }
+        if {$dummy} {
+            tie_gate $cascode left
+            tie_gate $mirror left
+            continue
+        }
+        lassign [dict get $bank_pattern $key] group index
+        lassign $bank_net($group) mid_net out_net
+        if {[dict get $bank_groups $group] > 1} {
+            foreach strip $mirror_strips {
+                if {[lsearch $mirror_strips $strip] % 2 == 0} {via1 $strip $track_y($mid_net) v h}
+            }
+        }
+        foreach strip $cascode_strips {
+            if {[lsearch $cascode_strips $strip] % 2 == 1} {via1 $strip $track_y($out_net) v h}
+        }
+    }
+
+    if {$active} {
+        lassign [dict get $mirror pad] -> y1 -> y2
+        rect metal1 [expr {$vertical(isum) - 0.2}] $y1 $bank_x1 $y2
+        via1 $vertical(isum) [expr {($y1 + $y2) / 2.0}] h h
+        via2 $vertical(isum) [expr {($y1 + $y2) / 2.0}] h v
+        lappend vertical_span(isum) [expr {($y1 + $y2) / 2.0}]
+        lassign [dict get $cascode pad] -> y1 -> y2
+        rect metal1 [expr {$vertical(vcp) - 0.2}] $y1 $bank_x1 $y2
+        via1 $vertical(vcp) [expr {($y1 + $y2) / 2.0}] h h
+        via2 $vertical(vcp) [expr {($y1 + $y2) / 2.0}] h v
+        lappend vertical_span(vcp) [expr {($y1 + $y2) / 2.0}]
+    }
+}
+
+# well ties between rows, strapped to the supply plate
+for {set row 0} {$row <= $bank_rows_all} {incr row} {
+    set y [expr {$bank_y0 + $row * $bank_py + 0.235}]
+    tap n [expr {$bank_x0 + 0.2}] [expr {$bank_x1 - 0.2}] $y
+    for {set column 0} {$column < $bank_columns + 2} {incr column} {
+        set x [expr {$bank_x0 + ($column + 0.5) * $bank_px}]
+        via1 $x $y h h
+        via2 $x $y h h
+    }
+}
+rect nwell [expr {$bank_x0 - 0.2}] [expr {$bank_y0 - 0.2}] [expr {$bank_x1 + 0.2}] [expr {$bank_y0 + $bank_height + 0.2}]
+set plate [list $bank_x0 $bank_y0 $bank_x1 [expr {$bank_y0 + $bank_height}]]
+rect metal3 {*}$plate
+
+# verticals beside the bank
+set core_top [expr {$bank_y0 + $bank_height + 1.5}]
+foreach net $right_nets {
+    track $vertical($net) [tcl::mathfunc::min {*}$vertical_span($net)] $core_top
+}
+foreach net $left_nets {
+    if {$net in {isum vcp}} continue
+    track $vertical($net) [tcl::mathfunc::min {*}$vertical_span($net)] [tcl::mathfunc::max {*}$vertical_span($net)]
+}
+
+# isum and vcp straight down to the bias devices
+track $isum_x $rail_a_y [tcl::mathfunc::max {*}$vertical_span(isum)]
+track $vcp_x [expr {min($ns_y, $pc_y)}] [tcl::mathfunc::max {*}$vertical_span(vcp)]
+
+# supplies of the switch rows
+set strap_x [expr {max($block_x1, $vertical([lindex $right_nets end])) + 1.0}]
+foreach band [list $row_b $row_d] {
+    set y [expr {$band + 0.235}]
+    rect metal1 [expr {$block_x1 + 0.3}] [expr {$y - 0.235}] [expr {$strap_x + 0.3}] [expr {$y + 0.235}]
+    via1 $strap_x $y h h
+    via2 $strap_x $y h v
+}
+set y [expr {$bank_y0 + 1.0}]
+track $strap_x [expr {$row_b + 0.235}] $y
+via3 $strap_x $y v
+via3 [expr {$bank_x1 - 1.0}] $y v
+rect metal4 [expr {$bank_x1 - 1.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
+set ground_x [expr {$dac_x0 - 1.0}]
+set y [expr {$row_c + 0.235}]
+rect metal1 [expr {$ground_x - 0.3}] [expr {$y - 0.235}] [expr {$block_x0 - 0.3}] [expr {$y + 0.235}]
+via1 $ground_x $y h h
+via2 $ground_x $y h v
+via1 $ground_x [expr {$dac_height - 0.6}] v h
+via2 $ground_x [expr {$dac_height - 0.6}] h v
+track $ground_x [expr {$dac_height - 0.6}] $y
+
+# ports
+set cell_x0 [expr {$dac_x0 - 3.0}]
+foreach line $port_lines {
+    lassign $line name x y
+    rect metal4 $cell_x0 [expr {$y - 0.2}] [expr {$x + 0.165}] [expr {$y + 0.2}]
+    label_port $name metal4 $cell_x0 [expr {$y - 0.2}] [expr {$cell_x0 + 0.4}] [expr {$y + 0.2}]
+}
+rect metal2 $cell_x0 [expr {$bus_y(iref) - 0.2}] $dac_x0 [expr {$bus_y(iref) + 0.2}]
+label_port iref metal2 $cell_x0 [expr {$bus_y(iref) - 0.2}] [expr {$cell_x0 + 0.4}] [expr {$bus_y(iref) + 0.2}]
+foreach net $right_nets {
+    label_port $net metal3 [expr {$vertical($net) - 0.19}] [expr {$core_top - 0.2}] [expr {$vertical($net) + 0.19}] [expr {$core_top + 0.19}]
+}
+lassign $plate x1 y1 x2 y2
+set plate_x [expr {($x1 + $x2) / 2.0}]
+set plate_y [expr {($y1 + $y2) / 2.0}]
+label_port vdd metal3 [expr {$plate_x - 0.2}] [expr {$plate_y - 0.2}] [expr {$plate_x + 0.2}] [expr {$plate_y + 0.2}]
+label_port vss metal1 [expr {$dac_x0 - 1.4}] [expr {$dac_y0 + 0.5}] [expr {$dac_x0 - 0.6}] [expr {$dac_y0 + 0.9}]
+
+# summary
+proc pattern_map {rows columns pattern names} {
+    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+        set line "   "
+        for {set column 0} {$column < $columns} {incr column} {
+            set mark .
+            if {[dict exists $pattern "$row,$column"]} {
+                set mark [dict get $names [lindex [dict get $pattern "$row,$column"] 0]]
+            }
+            append line " $mark"
+        }
+        puts $line
+    }
+}
+select top cell
+lassign [box values] x1 y1 x2 y2
+set unit [cif scale out]
+set core_width [expr {($x2 - $x1) * $unit}]
+set core_height [expr {($y2 - $y1) * $unit}]
+puts [format "dac: %d x %d units of %s/%s in a ring of %d dummies, %d spare inside" $dac_rows $dac_columns $dac_w $dac_l \
+    [expr {2 * ($dac_rows + $dac_columns) + 4}] [expr {$dac_rows * $dac_columns - [dict size $dac_pattern]}]]
+pattern_map $dac_rows $dac_columns $dac_pattern {master M base B b5 5 b4 4 b3 3 b2 2 b1 1 b0 0 half H}
+puts [format "bank: %d x %d units (mirror %s/%s nf %d under cascode %s/%s nf %d) in a ring of %d dummies, %d spare inside" \
+    $bank_rows $bank_columns $mirror_w $mirror_l $mirror_nf $cascode_w $cascode_l $cascode_nf \
+    [expr {2 * ($bank_rows + $bank_columns) + 4}] [expr {$bank_rows * $bank_columns - [dict size $bank_pattern]}]]
+set names {master M rep R}
+for {set output 0} {$output < $outputs} {incr output} {lappend names o$output $output}
+pattern_map $bank_rows $bank_columns $bank_pattern $names
+puts [format "area: %.1f x %.1f um, %.0f um2" $core_width $core_height [expr {$core_width * $core_height}]]
+
+gds write $out_dir/bias_core.gds
+quit -noprompt

@@ -5,28 +5,33 @@ skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loade
 ## Design
 
 ```
-               iref                     isum (32 + code + half/2 units)
-  cgm_ref  ----------->  trim_dac  <--------------  mirror_bank  -----> iout0..iout7 (4 x isum each)
-  beta multiplier,       20-unit master,            cascoded PMOS,      to the gain slices
-  K = 8, weak inversion  base of 32 units,          1:4 outputs,
-                         binary cells, half cell    1:1 replica feed
+               iref                     isum (27 + code + half/2 units)
+  cgm_ref  ----------->  trim_dac  <--------------  mirror_bank  -----> iout0..iout7 (2 x isum each)
+  beta multiplier,       9-unit master,             cascoded PMOS,      to the gain slices
+  K = 8, weak inversion  base of 27 units,          2-unit master,
+                         binary cells, half cell    4-unit outputs,
+                                                    2-unit replica feed
                               ^                           |
-                              | code, half                | irep
+                              | code, half                | irep (= isum)
                               |                           v
-  clk, rst_n, restart --> cal_search  <-- cmp --  strongarm  <-- vrep --  replica
+  clk, rst_n, restart --> cal_search  <-- cmp --  strongarm  <-- vrep --  replica (1:1 tail)
                           (SystemVerilog)  strobe   1 pF MIM     <-- vtap --  divider --> vgate (RC) --> replica gate
 ```
 
-The reference runs in weak inversion, so its current is n UT ln K / R with R built from the same res_high_po unit as the load RL. The target current vdd / (24 RL) and the untrimmed current then share 1/R, and their ratio moves only with supply and temperature, which the 6-bit DAC covers with codes 10 to 44 over every corner and crossing.
+The reference runs in weak inversion, so its current is n UT ln K / R with R built from the same res_high_po unit as the load RL. The target current vdd / (12 RL) and the untrimmed current then share 1/R, and their ratio moves only with supply and temperature, which the 6-bit DAC covers with codes 12 to 42 over every corner and crossing (10 to 52 under mismatch).
 
-After reset release a two-flop synchronizer and 20 settling clocks lead into the coarse phase, which tests codes 8, 16 and on to 56 until the replica output falls below the tap. The fine phase retests the lower edge of that bracket and then walks one code at a time, down or up, until the decision flips. Each test holds the code for two clocks and strobes the comparator on the third. A half-LSB cell is on during tests and off once the code is held, which centres the quantization error. Ready rises after the last decision, and the code is frozen while it is high. A rising restart reruns the search from the same starting state. rst_n or restart must follow a settled supply, because the code is right only for the supply at which the search ran.
+The trim DAC and the mirror bank form one drawn cell, bias_core, laid out by layout/bias_core.tcl from the kit's device generators. Both unit arrays are common-centroid inside a ring of dummies. The bank's master carries 50 uA in two units and feeds eight outputs of four units and a replica feed of two, so every output and the replica draw from the same array, and each output's units see the same supply plate. The benches of the whole circuit simulate the core's extraction, which carries wiring capacitance but no wiring resistance.
+
+![bias_core layout](layout/bias_core.png)
+
+After reset release a two-flop synchronizer and 20 settling clocks lead into the coarse phase, which tests codes 8, 16 and on to 56 until the replica output falls below the tap. The fine phase retests the lower edge of that bracket and then walks one code at a time, down or up, until the decision flips. Each test holds the code for two clocks and strobes the comparator on the third. A half-LSB cell is on during tests and off once the code is held, which centres the quantization error. Ready rises two clocks after the half cell turns off, which follows the last decision, and the code is frozen while ready is high. A rising restart reruns the search from the same starting state. rst_n or restart must follow a settled supply, because the code is right only for the supply at which the search ran.
 
 | Block | File | Ports |
 |---|---|---|
 | cgm_ref | cells/cgm_ref.spice | vdd vss iref |
 | trim_dac | cells/trim_dac.spice | vdd vss iref isum b0..b5 half |
-| mirror_bank | cells/mirror_bank.spice | vdd vss isum iout0..iout7 irep |
-| bias_core | cells/bias_core.spice | vdd vss iref b0..b5 half iout0..iout7 irep |
+| mirror_bank | cells/mirror_bank.spice (typed out by cells/mirror_bank.py) | vdd vss isum iout0..iout7 irep |
+| bias_core | cells/bias_core.spice, drawn by layout/bias_core.tcl | vdd vss iref b0..b5 half iout0..iout7 irep |
 | replica | cells/replica.spice | vdd vss irep vgate vrep |
 | divider | cells/divider.spice | vdd vss vtap vgate |
 | strongarm | cells/strongarm.spice | vdd vss inp inn strobe cmp |
@@ -38,33 +43,52 @@ The whole circuit takes the logic's outputs through sky130_fd_sc_hd__buf_2 cells
 
 ## Results
 
-All figures come from `signoff run signoff/skycalbias.toml` on 2026-12-25, on the schematic (no layout is drawn yet), and are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
+All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit b42e661, 24 minutes on 8 cores), which ran `signoff run` on the three configurations. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| function_tt, whole circuit calibrates at tt | at most 30 mV | 4.54 mV | schematic |
-| cm_error, replica output from 2/3 supply | at most 30 mV | 4.54 mV (tt) | schematic; the extracted core is to come |
-| cm_error_stretch, at tt | at most 10 mV | 4.54 mV | schematic |
-| trim_range, final code | 2 to 61 | 19 to 34 | schematic |
-| ready_time, from rst_n and restart | at most 4 us | 2.36 us (ss_cold) | schematic |
-| startup, base current 0.8 us after ramps of 1 and 100 us | at most 2% | 0.0021% (ss_cold, 1 us) | schematic |
-| slice_gain_typ | at least 10 dB | 15.6 dB | schematic |
-| slice_gain, every corner | at least 6.5 dB | 14.4 dB (ff_hot) | schematic |
-| slice_bw | at least 600 MHz | 957 MHz (ss_cold) | schematic |
-| slice_bw_stretch | at least 900 MHz | 957 MHz (ss_cold) | schematic |
-| ripple, 10 mV at 1 MHz | at most 0.2% | 0.098% (ss_cold) | schematic |
-| supply_current after ready, tt | at most 400 uA | 171 uA | schematic, logic on transistors |
-| current_match, 30 mismatch samples at tt | at most 2% | 1.95% | schematic; the extracted core is to come |
-| tail_margin (project row) | at least 50 mV | 98 mV (ss_cold) | schematic |
-| comparator_offset (project row) | within 5 mV | 0.18 mV (ff_hot) | schematic |
-| comparator_decision (project row) | at most 10 ns | 1.49 ns (ss_cold) | schematic |
+| function_tt, whole circuit calibrates at tt | at most 30 mV | 1.15 mV (code 26) | extracted core |
+| cm_error, replica output from 2/3 supply | at most 30 mV | 5.34 mV (ff_hot) | extracted core |
+| cm_error_stretch, at tt | at most 10 mV | 1.15 mV | extracted core |
+| trim_range, final code | 2 to 61 | 20 to 32 | extracted core |
+| ready_time, from rst_n and restart | at most 4 us | 2.46 us (ff_hot) | extracted core |
+| startup, output current at code 0, 0.8 us after ramps of 1 and 100 us | at most 2% | 0.010% (ss_cold, 1 us) | extracted core |
+| slice_gain_typ | at least 10 dB | 15.6 dB | extracted core |
+| slice_gain, every corner | at least 6.5 dB | 14.4 dB (ff_hot) | extracted core |
+| slice_bw | at least 600 MHz | 956 MHz (ss_cold) | extracted core |
+| slice_bw_stretch | at least 900 MHz | 956 MHz (ss_cold) | extracted core |
+| ripple, 10 mV at 1 MHz | at most 0.2% | 0.146% (ss_cold) | extracted core |
+| supply_current after ready, tt | at most 400 uA | 282 uA | extracted core, logic on transistors |
+| current_match, 30 mismatch samples at tt | at most 2% | 0.96% | extracted core |
+| core_match, the core alone, 30 samples at tt | at most 2% | 0.96% | extracted core |
+| tail_margin (project row) | at least 50 mV | 108 mV (ss_cold) | extracted core |
+| bank_margin (project row) | at least 50 mV | 73 mV (ss_cold) | extracted core |
+| step_settle_one, one-code step after two clocks (project row) | at most 0.1 LSB | 0.047 LSB (ss_cold) | extracted core |
+| step_settle_eight, eight-code step after two clocks (project row) | at most 1 LSB | 0.25 LSB (ss_cold) | extracted core |
+| slice_cm, 30 samples at tt (project row) | at most 30 mV | 23.9 mV | extracted core |
+| comparator_offset (project row) | within 5 mV | -0.44 mV (ff_hot) | schematic |
+| comparator_sigma, 30 samples at tt and ff_hot (project row) | at most 5 mV | 2.78 mV (ff_hot) | schematic |
+| comparator_hysteresis (project row) | within 1 mV | 0.20 mV (ss_cold) | schematic |
+| comparator_decision (project row) | at most 10 ns | 1.36 ns (ss_cold) | schematic |
 | cal_yield, model_agreement, logic and flow rows | | not built | signoff/pending |
 
-The crossings of the specification's ranges are slow at 105 C and 1.62 V, fast at -40 C and 1.98 V, slow at -40 C with low resistors, fast at 105 C and 1.62 V, and fast at 105 C with high resistors. signoff/crossings.toml holds the project's own rows there (start-up, comparator offset and decision time, tail margin and calibrated code), and CI runs it. In `signoff run signoff/crossings.toml` on 2026-12-25 (schematic) the start-up error stays under 0.001%, the tail margin at or above 81 mV, the comparator offset within 0.34 mV, its decision at or below 1.33 ns, and the calibrated code between 10 and 44. A `signoff sim` of the calibrated bench there on the same day gave a gain at or above 13.6 dB and a bandwidth at or above 901 MHz, and one of the top bench at the two temperature crossings calibrated to codes 44 and 12 with errors of 3.1 and 6.7 mV.
+The core is 19,396 um2, with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match, and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault is caught too.
+
+The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot), fast at -40 C and 1.98 V (ff_cold), slow at -40 C with low resistors (ss_cold_rlow), fast at 105 C and 1.62 V (ff_hot_lowv), and fast at 105 C with high resistors (ff_hot_rhigh). signoff/crossings.toml holds the project's rows there, and the same run gave the figures below, on the extracted core.
+
+| Row at the crossings | Limit | Figure |
+|---|---|---|
+| comparator offset, decision, hysteresis | 5 mV, 10 ns, 1 mV | -0.49 mV, 1.48 ns, 0.29 mV |
+| tail margin | at least 50 mV | 78.9 mV (ss_hot) |
+| tail margin, 30 samples at ss_cold_rlow | at least 50 mV | 81.6 mV |
+| bank margin | at least 50 mV | 68.9 mV (ss_cold_rlow) |
+| calibrated code | 2 to 61 | 12 to 42 |
+| calibrated code, 30 samples at ff_hot_lowv and ff_cold | 2 to 61 | 10 to 52 |
+| start-up, ramps of 1 and 100 us | at most 2% | 0.0033% (ss_hot, 1 us) |
 
 ## Building and checking
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with pytest, and the sky130A kit under $PDK_ROOT.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, Python 3, and the sky130A kit under $PDK_ROOT. `make test` makes its own Python environment with pytest under build/.
 
 Run the whole circuit at typical, which prints the code, the calibration error and the ready time of both searches:
 
@@ -74,4 +98,6 @@ Run the tests of the measurement code:
 
     make test
 
-`make signoff` runs both sign-off configurations, and `make crossings` the crossings alone. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
+`make all` builds the co-simulated search, its synthesized netlist and the core's GDS (build/layout/bias_core.gds). `make signoff` runs the three sign-off configurations (the whole circuit, the drawn core and the crossings), and `make crossings` the crossings alone. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
+
+Three targets are too long for CI and are run by hand. `make top-gates` runs the whole circuit with the synthesized search on the kit's transistors at ss_cold and ff_hot. `make rc-extract` extracts the core with wiring resistance and prints each output's source-rail drop. `make layout/bias_core.png` draws the layout plot.
