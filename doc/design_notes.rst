@@ -129,7 +129,7 @@ Analyses run twice
    In batch mode ngspice runs a netlist .tran again after the .control block. The second run found the co-simulation already used and simulated zeros. Every analysis now sits inside .control.
 
 Flip-flops resolved wrongly at the default tolerance
-   The whole circuit with the synthesized search on the kit's transistors (benches/top_gates.sp) stayed in its settling state after the restart at ss_cold, and its first search took 9 clocks longer than the RTL. The synthesized Verilog matched the RTL cycle for cycle in Icarus, restart included, so the netlist was right. The search alone on transistors at tt, with an ideal supply, stepped its code from 24 to 40 in the second search, and with reltol=1e-4 it stepped to 32 as it should. The kit's flip-flops had resolved to the wrong state under the default tolerance. The two gate-level benches (idle and top_gates) run with reltol=1e-4, which doubles their run time. With it, ``make top-gates`` (2026-12-25, commit c4995d2, extracted core) calibrated to code 32 with 2.12 mV of error at ss_cold and to code 20 with 5.34 mV at ff_hot, in both the first search and the one after the restart, with ready after 2.26 and 2.31 us at ss_cold and 2.44 and 2.46 us at ff_hot, the same codes and times as the RTL in the top bench.
+   The whole circuit with the synthesized search on the kit's transistors (benches/top_gates.sp) stayed in its settling state after the restart at ss_cold, and its first search took 9 clocks longer than the RTL. The synthesized Verilog matched the RTL cycle for cycle in Icarus, restart included, so the netlist was right. The search alone on transistors at tt, with an ideal supply, stepped its code from 24 to 40 in the second search, and with reltol=1e-4 it stepped to 32 as it should. The kit's flip-flops had resolved to the wrong state under the default tolerance. The two gate-level benches (idle and top_gates) run with reltol=1e-4, which doubles their run time. With it, ``make top-gates`` (2026-12-25, commit abb87fb, extracted core) calibrated to code 32 with 2.12 mV of error at ss_cold and to code 20 with 5.34 mV at ff_hot, in both the first search and the one after the restart, with ready after 2.26 and 2.31 us at ss_cold and 2.44 and 2.46 us at ff_hot, the same codes and times as the RTL in the top bench.
 
 Supply not saved in idle
    The idle deck's .save list left out v(vdd), from which it takes its threshold. It is saved.
@@ -140,18 +140,18 @@ Trial inputs rounded
 Supply wiring of the drawn core
 -------------------------------
 
-``make rc-extract`` extracts bias_core with wiring resistance (Magic, through signoff extract with parasitics "rc", about 67,000 resistors) and runs the core bench on that netlist at tt without mismatch. In the run of 2026-12-25 on commit c4995d2 every output's mirror sources sat 0.6018 mV below the vdd port, with a worst difference of 1.1e-6 mV between outputs, and the spread was 0.0001% against 0 with capacitance only. The drop sits almost wholly in the shared path from the port to the metal 3 plate, and the point-symmetric placement gives every output the same share of the plate. The wiring therefore takes none of the third of the 2% that was kept for the layout.
+``make rc-extract`` extracts bias_core with wiring resistance (Magic, through signoff extract with parasitics "rc", about 67,000 resistors) and runs the core bench on that netlist at tt without mismatch. In the run of 2026-12-25 on commit abb87fb every output's mirror sources sat 0.6018 mV below the vdd port, with a worst difference of 1.1e-6 mV between outputs, and the spread was 0.0001% against 0 with capacitance only. The drop sits almost wholly in the shared path from the port to the metal 3 plate, and the point-symmetric placement gives every output the same share of the plate. The wiring therefore takes none of the third of the 2% that was kept for the layout.
 
 Run times
 ---------
 
 Timed once at tt on this machine, one ngspice thread each: the top bench runs 49 s, the idle bench 7.5 minutes with a 1 ns output step and 6 minutes with 10 ns (171.7 and 171.4 uA, so the bench uses 10 ns), the calibrated bench 14 s, the comparator bench 23 s (4 s after its rework into a bisection) and the startup bench about 10 s for both ramps. The first whole sign-off run took 7 minutes 52 seconds on 8 cores, led by the idle bench.
 
-With the core extracted, the calibrated bench takes 34 s and the top bench about 100 s at tt, and the idle bench about 13 minutes since its tolerance was tightened. A run of .ci/run on a clean clone (2026-12-25, commit b42e661, 8 cores, nothing else running) took 24 minutes 6 seconds. The whole-circuit configuration took about 15 minutes of that, led by the idle bench, the crossings 8 minutes and the core under one minute.
+With the core extracted, the calibrated bench takes 34 s and the top bench about 100 s at tt, and the idle bench about 13 minutes since its tolerance was tightened. A run of .ci/run on a clean clone (2026-12-25, commit abb87fb, 8 cores, nothing else running) took 24 minutes 52 seconds. Outside CI, ``make top-gates`` took 34 and 35 minutes for its two corners, run side by side, and ``make rc-extract`` 7 minutes.
 
 Open items
 ----------
 
 - The reference alone moves 0.025% for 10 mV of 1 MHz ripple at ss_cold, above its 0.02% share. The ripple row itself (0.2%) is met.
-- The matching rows are sampled at tt. The calibrated deck under 30 samples on the extracted core (signoff sim of bank_match on 2026-12-25, commit c4995d2) gave a spread of 0.35 to 1.32% and ripple of up to 0.159% at ss_cold, and a spread of 0.19 to 0.71% and ripple of up to 0.073% at ff_hot. Cold and slow therefore leaves the least room in both figures.
+- The matching rows are sampled at tt. The calibrated deck under 30 samples on the extracted core (signoff sim of bank_match on 2026-12-25, commit abb87fb) gave a spread of 0.35 to 1.32% and ripple of up to 0.159% at ss_cold, and a spread of 0.19 to 0.71% and ripple of up to 0.073% at ff_hot. Cold and slow therefore leaves the least room in both figures.
 - The extracted wiring couples the DAC's drain nodes onto iref (see the ripple entry above). It costs about half of the ripple figure's room at ss_cold and is not yet removed from the layout.
