@@ -1,0 +1,26 @@
+`timescale 1ns / 1ps
+
+// one "name value" pair a line, in SI units, from the file named by +model=PATH
+package model_parameters;
+
+  function automatic real value(string name);
+    string path, key;
+    real number;
+    int file, count;
+
+    if (!$value$plusargs("model=%s", path)) $fatal(1, "no +model=PATH for the model's parameters");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f\n", key, number);
+      if (count == 2 && key == name) begin
+        $fclose(file);
+        return number;
+      end
+    end
+    $fclose(file);
+    $fatal(1, "%s holds no %s", path, name);
+    return 0.0;
+  endfunction
+
+endpackage
