@@ -4,6 +4,9 @@ export TMPDIR ?= /tmp
 
 all: build/rtl/cal_search_cosim.vvp build/synth/cal_search.spice build/layout/bias_core.gds
 
+# the model, the logic's benches and flow, and the datasheet's plots add their own targets
+include model/model.mk flow/flow.mk doc/doc.mk
+
 build/rtl/cal_search_cosim.vvp: rtl/cal_search.sv sim/cal_search_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
