@@ -11,15 +11,21 @@ build/rtl/cal_search_cosim.vvp: rtl/cal_search.sv sim/cal_search_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/synth/typical.lib: $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# the flow's own cell exclusions, read from its platform at build time, so the
+# netlist on transistors holds the cells that the flow may route
+build/synth/dont_use.txt: flow/config.mk $(FLOW_HOME)/platforms/sky130hd/config.mk
 	mkdir -p $(@D)
-	cp $< $@
+	$(MAKE) -s --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk print-DONT_USE_CELLS >$@
+
+build/synth/typical.lib: $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/synth/dont_use.txt flow/dont_use.py
+	$(PYTHON) flow/dont_use.py $< build/synth/dont_use.txt $@
 
 build/synth/cal_search.json: rtl/cal_search.sv flow/synth.ys build/synth/typical.lib
 	yosys -q -s flow/synth.ys -l build/synth/yosys.log
 
-build/synth/cal_search.spice: build/synth/cal_search.json flow/spice_netlist.py
-	$(PYTHON) flow/spice_netlist.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@ --top cal_search
+build/synth/cal_search.spice: build/synth/cal_search.json flow/spice_netlist.py flow/dont_use.py build/synth/dont_use.txt
+	$(PYTHON) flow/spice_netlist.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@ --top cal_search \
+	  --dont-use build/synth/dont_use.txt
 
 # the drawn core; Magic exits 0 even when the script stops on an error, so the
 # log is checked and the GDS must be there

@@ -1,9 +1,12 @@
 """Write a Yosys JSON netlist of kit standard cells as a SPICE subcircuit of their transistor views."""
 import argparse
+import fnmatch
 import json
 import re
 import sys
 from pathlib import Path
+
+from dont_use import excluded
 
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
@@ -25,6 +28,13 @@ def net_names(module):
                 width = len(net["bits"])
                 names[bit] = name if width == 1 else f"{name}{index}"
     return {bit: re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_") for bit, name in names.items()}
+
+
+def check_exclusions(module, patterns):
+    used = sorted({cell["type"] for cell in module["cells"].values()
+                   if any(fnmatch.fnmatchcase(cell["type"], pattern) for pattern in patterns)})
+    if used:
+        raise SystemExit("the netlist holds cells that the flow excludes: " + " ".join(used))
 
 
 def write(module_name, module, ports, directions, output):
@@ -71,10 +81,16 @@ def main():
     parser.add_argument("library", help="the kit's SPICE library of the standard cells")
     parser.add_argument("output")
     parser.add_argument("--top", required=True)
+    parser.add_argument("--dont-use", required=True, help="the flow's print-DONT_USE_CELLS output")
     arguments = parser.parse_args()
     design = json.loads(Path(arguments.json).read_text())
     if arguments.top not in design["modules"]:
         sys.exit(f"no module {arguments.top} in {arguments.json}")
+    try:
+        patterns = excluded(Path(arguments.dont_use).read_text())
+    except ValueError as error:
+        sys.exit(f"{arguments.dont_use}: {error}")
+    check_exclusions(design["modules"][arguments.top], patterns)
     directions = {name: {pin: port["direction"] for pin, port in module["ports"].items()}
                   for name, module in design["modules"].items()}
     write(arguments.top, design["modules"][arguments.top], kit_ports(arguments.library), directions,
