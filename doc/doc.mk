@@ -1,0 +1,36 @@
+# datasheet runs and plots, kept out of CI and out of `make test`
+# both targets take their run folder as PLOT_RUNS, and MODEL_CALIBRATIONS names the model's calibrations.csv
+PLOT_RUNS ?= build/plots
+PLOT_VENV ?= build/plot-venv
+MODEL_CALIBRATIONS ?= tests/cases/model_calibrations.csv
+CORNERS = tt ss_cold ff_hot
+
+$(PLOT_VENV)/bin/python:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib==3.11.2
+
+# the calibrated deck writes its figures only, so a copy that also writes the gain curve is run
+$(PLOT_RUNS)/gain.toml: benches/calibrated.sp
+	mkdir -p $(@D)
+	sed '/^let gain = /a wrdata calibrated_gain.txt gain' $< >$(PLOT_RUNS)/gain.sp
+	grep -q '^wrdata calibrated_gain.txt gain' $(PLOT_RUNS)/gain.sp
+	printf 'kind = "models"\nkit = "sky130"\ninclude = ["signoff/skycalbias.limits.toml", "benches/benches.toml"]\n\n[[bench]]\nname = "gain"\ndeck = "$(PLOT_RUNS)/gain.sp"\n' >$@
+
+plot-runs: build/layout/bias_core.gds build/rtl/cal_search_cosim.vvp $(PLOT_RUNS)/gain.toml
+	signoff sim doc/plots.toml trace --corner tt --out $(PLOT_RUNS)/trace
+	for corner in $(CORNERS); do \
+	  signoff sim $(PLOT_RUNS)/gain.toml gain --corner $$corner --out $(PLOT_RUNS)/gain_$$corner || exit 1; \
+	done
+	signoff sim signoff/skycalbias.toml bank_match --corner tt --samples 30 -j 2 --out $(PLOT_RUNS)/bank_match
+	for corner in $(CORNERS); do \
+	  signoff sim doc/plots.toml drift --corner $$corner --out $(PLOT_RUNS)/drift_$$corner || exit 1; \
+	done
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python doc/plots.py trace $(PLOT_RUNS)/trace doc/trace.png
+	$(PLOT_VENV)/bin/python doc/plots.py gain $(addprefix $(PLOT_RUNS)/gain_,$(CORNERS)) doc/gain.png
+	$(PLOT_VENV)/bin/python doc/plots.py spread $(PLOT_RUNS)/bank_match doc/spread.png
+	$(PLOT_VENV)/bin/python doc/plots.py drift $(addprefix $(PLOT_RUNS)/drift_,$(CORNERS)) doc/drift.png
+	$(PLOT_VENV)/bin/python doc/plots.py errors $(MODEL_CALIBRATIONS) doc/model_errors.png
+
+.PHONY: plot-runs plots

@@ -1,0 +1,524 @@
+skycalbias datasheet
+====================
+
+skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loaded wideband gain stages of an optical-link receiver. It delivers eight cascoded PMOS currents of 100 uA, each mirrored 1:4 into a gain stage's 400 uA tail. After calibration the output common mode of a quarter-scale replica of one gain stage lies within 30 mV of two thirds of the supply, which keeps every cascoded tail in saturation at every corner.
+
+A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which the cascoded mirror bank copies to the eight outputs and to the replica. A StrongARM comparator tells the search logic (cal_search) whether the replica output lies above or below the tap of a two-thirds divider, and the search trims the code until it does. The trim DAC and the mirror bank are drawn as one common-centroid core (bias_core).
+
+.. figure:: ../layout/bias_core.png
+   :width: 600
+
+   The drawn core (19,396 um2), rendered from build/layout/bias_core.gds by layout/render.py.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     -
+   * - clk
+     - input
+     - search clock, 20 MHz
+   * - rst_n
+     - input
+     - active-low reset of the search, asserted asynchronously and released through a two-flop synchronizer
+   * - restart
+     - input
+     - a rising edge reruns the search from its reset state
+   * - iout0 to iout7
+     - output
+     - 100 uA each, sourced from vdd into the diode input of a gain stage's 1:4 tail mirror
+   * - code[5:0]
+     - output
+     - trim code, frozen while ready is high
+   * - ready
+     - output
+     - high once the search has ended and the outputs have settled
+
+The comparator strobe, its decision (cmp) and the half-LSB cell enable (half) pass between the search and the analog blocks and are not brought out.
+
+Operation
+---------
+
+After rst_n is released, two synchronizer clocks and 20 settling clocks lead into the coarse phase, which tests codes 8, 16 and on to 56 until the replica output falls below the tap. The fine phase retests the lower edge of that bracket and then walks one code at a time, down or up, until the decision flips. Each test holds its code for two clocks and strobes the comparator on the third. The half-LSB cell is on during the tests and off once the code is held, which centres the quantization error. Ready rises two clocks after the half cell turns off, so the outputs have settled when it is asserted.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - clk frequency
+     - 20 MHz
+     - 50 ns period
+   * - rst_n or restart after the supply is settled
+     - required
+     - the code is right only for the supply at which the search ran
+   * - restart high
+     - at least 1 clock
+     - and low for at least 1 clock before the next restart
+   * - rst_n release to ready, longest search
+     - 73 clocks (3.65 us)
+     - crossing at code 56
+   * - restart rise to ready, longest search
+     - 74 clocks (3.70 us)
+     - the edge detector adds one clock
+   * - rst_n release or restart to ready, measured
+     - at most 2.46 us
+     - ready_time row
+   * - code after ready
+     - frozen
+     - until rst_n or the next restart
+
+A search released partway up a slow supply ramp freezes a code for the supply at that moment and keeps it when the supply has risen. rst_n or restart must therefore follow a settled supply. The code is also held when temperature moves, so a large temperature change after calibration calls for a restart (see Temperature drift).
+
+Operating range
+---------------
+
+The IP runs from 1.62 to 1.98 V on the 1.8 V devices, over -40 to 105 C. The rows are judged at the corners below, and the project's own rows again at the crossings of those ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 35
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 105 C
+     - low
+   * - ss_hot (crossing)
+     - ss
+     - 1.62 V
+     - 105 C
+     - high
+   * - ff_cold (crossing)
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ss_cold_rlow (crossing)
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_lowv (crossing)
+     - ff
+     - 1.62 V
+     - 105 C
+     - low
+   * - ff_hot_rhigh (crossing)
+     - ff
+     - 1.98 V
+     - 105 C
+     - high
+
+Results
+-------
+
+Each row below is a row of the sign-off configurations. A figure is the worst over the corners tt, ss_cold and ff_hot unless the corner column names fewer, and a row with samples is the worst of 30 fixed-seed mismatch samples (or their sigma, where stated). The source says whether a figure comes from the model, a schematic or the extracted layout, or for the search logic from its RTL or its routed layout. Rows of the whole circuit simulate the extracted bias_core (capacitance only) with every other block from its schematic. Rows marked stretch are printed and gate nothing. PENDING marks a row whose bench is not built yet (signoff/pending).
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Run
+     - What was run
+   * - ci
+     - .ci/run on a clean clone of commit abb87fb on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (25 minutes on 8 cores)
+   * - drift
+     - ``signoff sim doc/plots.toml drift`` at tt, ss_cold and ff_hot, one corner at a time, on 2026-12-25 with the circuits, layout and RTL of commit abb87fb
+   * - plots
+     - ``signoff sim`` of the trace bench at tt, of the gain bench at tt, ss_cold and ff_hot, and of bank_match with 30 samples at tt, on 2026-12-25 with the circuits, layout and RTL of commit abb87fb
+
+Locked rows of the whole circuit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 18 14 20 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - function_tt
+     - at most 30 mV
+     - 1.15 mV (code 26)
+     - tt
+     - extracted layout
+     - ci
+   * - cm_error
+     - at most 30 mV
+     - 5.34 mV
+     - ff_hot
+     - extracted layout
+     - ci
+   * - cm_error_stretch (stretch)
+     - at most 10 mV
+     - 1.15 mV
+     - tt
+     - extracted layout
+     - ci
+   * - trim_range
+     - 2 to 61
+     - 20 to 32
+     - ff_hot (20), ss_cold (32)
+     - extracted layout
+     - ci
+   * - ready_time
+     - at most 4 us
+     - 2.46 us
+     - ff_hot
+     - extracted layout
+     - ci
+   * - startup (ramps of 1 and 100 us)
+     - at most 2%
+     - 0.010%
+     - ss_cold, 1 us
+     - extracted layout
+     - ci
+   * - slice_gain_typ
+     - at least 10 dB
+     - 15.6 dB
+     - tt
+     - extracted layout
+     - ci
+   * - slice_gain
+     - at least 6.5 dB
+     - 14.4 dB
+     - ff_hot
+     - extracted layout
+     - ci
+   * - slice_gain_drop_db (goal)
+     - at most 3.5 dB
+     - 1.2 dB (15.6 less 14.4)
+     - tt against ff_hot
+     - extracted layout
+     - ci
+   * - slice_bw
+     - at least 600 MHz
+     - 956 MHz
+     - ss_cold
+     - extracted layout
+     - ci
+   * - slice_bw_stretch (stretch)
+     - at least 900 MHz
+     - 956 MHz
+     - ss_cold
+     - extracted layout
+     - ci
+   * - ripple (10 mV at 1 MHz)
+     - at most 0.2%
+     - 0.146%
+     - ss_cold
+     - extracted layout
+     - ci
+   * - supply_current
+     - at most 400 uA
+     - 282 uA
+     - tt
+     - extracted layout, search synthesized on the kit's transistors
+     - ci
+   * - current_match (30 samples)
+     - at most 2%
+     - 0.96%
+     - tt
+     - extracted layout
+     - ci
+   * - cal_yield (1000 calibrations)
+     - at least 99% within 45 mV
+     - PENDING
+     - every corner
+     - model
+     - PENDING
+   * - model_agreement
+     - at most 1 LSB
+     - PENDING
+     - every corner
+     - model against extracted layout
+     - PENDING
+   * - logic_bench (failed checks)
+     - 0
+     - PENDING
+     - none
+     - RTL around the model
+     - PENDING
+   * - logic_checks
+     - at least 100
+     - PENDING
+     - none
+     - RTL around the model
+     - PENDING
+   * - logic_reset (unknown outputs)
+     - 0
+     - PENDING
+     - none
+     - RTL in Icarus
+     - PENDING
+   * - flow_setup_slack
+     - at least 0 ns
+     - PENDING
+     - slow and fast, 5% derate
+     - routed layout
+     - PENDING
+   * - flow_hold_slack
+     - at least 0 ns
+     - PENDING
+     - slow and fast, 5% derate
+     - routed layout
+     - PENDING
+   * - flow_violations
+     - 0
+     - PENDING
+     - none
+     - routed layout
+     - PENDING
+
+Locked row of the drawn core alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 18 14 20 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - core_match (30 samples)
+     - at most 2%
+     - 0.96%
+     - tt
+     - extracted layout
+     - ci
+
+The project's own rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 18 14 20 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - tail_margin
+     - at least 50 mV
+     - 108 mV
+     - ss_cold
+     - extracted layout
+     - ci
+   * - bank_margin
+     - at least 50 mV
+     - 73 mV
+     - ss_cold
+     - extracted layout
+     - ci
+   * - step_settle_one
+     - at most 0.1 LSB
+     - 0.047 LSB
+     - ss_cold
+     - extracted layout
+     - ci
+   * - step_settle_eight
+     - at most 1 LSB
+     - 0.25 LSB
+     - ss_cold
+     - extracted layout
+     - ci
+   * - slice_cm (30 samples)
+     - at most 30 mV
+     - 23.9 mV
+     - tt
+     - extracted layout
+     - ci
+   * - comparator_offset
+     - within 5 mV
+     - -0.44 mV
+     - ff_hot
+     - schematic
+     - ci
+   * - comparator_sigma (30 samples)
+     - sigma at most 5 mV
+     - 2.78 mV
+     - ff_hot (of tt and ff_hot)
+     - schematic
+     - ci
+   * - comparator_hysteresis
+     - within 1 mV
+     - 0.20 mV
+     - ss_cold
+     - schematic
+     - ci
+   * - comparator_decision
+     - at most 10 ns
+     - 1.36 ns
+     - ss_cold
+     - schematic
+     - ci
+
+The project's rows at the crossings (signoff/crossings.toml), worst over the five crossings unless one is named:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 18 14 20 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - crossing_comparator_offset
+     - within 5 mV
+     - -0.49 mV
+     - worst crossing
+     - schematic
+     - ci
+   * - crossing_comparator_decision
+     - at most 10 ns
+     - 1.48 ns
+     - worst crossing
+     - schematic
+     - ci
+   * - crossing_comparator_hysteresis
+     - within 1 mV
+     - 0.29 mV
+     - worst crossing
+     - schematic
+     - ci
+   * - crossing_tail_margin
+     - at least 50 mV
+     - 78.9 mV
+     - ss_hot
+     - extracted layout
+     - ci
+   * - crossing_tail_margin_mismatch (30 samples)
+     - at least 50 mV
+     - 81.6 mV
+     - ss_cold_rlow
+     - extracted layout
+     - ci
+   * - crossing_bank_margin
+     - at least 50 mV
+     - 68.9 mV
+     - ss_cold_rlow
+     - extracted layout
+     - ci
+   * - crossing_trim_range
+     - 2 to 61
+     - 12 to 42
+     - every crossing
+     - extracted layout
+     - ci
+   * - crossing_trim_range_mismatch (30 samples)
+     - 2 to 61
+     - 10 to 52
+     - ff_hot_lowv and ff_cold
+     - extracted layout
+     - ci
+   * - crossing_startup (ramps of 1 and 100 us)
+     - at most 2%
+     - 0.0033%
+     - ss_hot, 1 us
+     - extracted layout
+     - ci
+
+Temperature drift
+-----------------
+
+The code is held after calibration, and the search does not track temperature. With the code held, the replica error falls by about 1.6 to 1.7 mV/K, because the trimmed current follows the reference, which is proportional to absolute temperature, while the target current vdd / (12 RL) is not. Temperature may therefore move by at most 16.9 K from the temperature of calibration before the error leaves the 30 mV window, and a larger change calls for a restart. Mismatch and comparator offset add to the error at calibration and take from that room.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 12 25 25
+
+   * - Corner
+     - Code
+     - Error after calibration
+     - Drift
+     - Window left when cooling
+     - Window left when warming
+   * - tt (27 C)
+     - 26
+     - -1.16 mV
+     - -1.69 mV/K
+     - 8.3 C (18.7 K)
+     - 43.9 C (16.9 K)
+   * - ss_cold (-40 C)
+     - 32
+     - 2.12 mV
+     - -1.61 mV/K
+     - not left down to -40 C
+     - -20.5 C (19.5 K)
+   * - ff_hot (105 C)
+     - 20
+     - -5.34 mV
+     - -1.63 mV/K
+     - 83.1 C (21.9 K)
+     - not left up to 105 C
+
+The drift bench (benches/drift.sp) calibrates the whole circuit at the corner's own temperature by the same search on DC operating points as the calibrated bench, holds the code with the half cell off, and sweeps temperature from -40 to 105 C in steps of 0.5 K with every other corner setting held. The error is the replica output from two thirds of the supply, with mismatch and comparator offset excluded. bias_core is simulated from its extracted layout and every other block from its schematic. The figures come from the drift runs of 2026-12-25 (``signoff sim doc/plots.toml drift --corner CORNER``, one corner at a time), and the drift is the slope over 5 K on each side of the temperature of calibration.
+
+Plots
+-----
+
+The plots are drawn by doc/plots.py from the runs named in each caption. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib.
+
+.. figure:: trace.png
+   :width: 600
+
+   Calibration at power-up and after a restart at tt, whole circuit with the search in RTL through d_cosim and bias_core from its extracted layout. The dotted lines mark the release of rst_n (where the 1 us supply ramp crosses 1.62 V) and the restart at 5.2 us, and the shaded spans show ready. Both searches end at code 26, with ready 2.26 us after the release and 2.31 us after the restart. Run: ``signoff sim doc/plots.toml trace --corner tt``, 2026-12-25.
+
+.. figure:: gain.png
+   :width: 600
+
+   Gain of one calibrated slice against frequency, driven at its input common mode through 50 ohm and loaded by the next slice. The dashed line is the 10 dB floor at typical and the dotted line 600 MHz. The gain is 15.6, 16.6 and 14.4 dB and the bandwidth 1131, 956 and 1387 MHz at tt, ss_cold and ff_hot. bias_core is simulated from its extracted layout and every other block from its schematic. Run: the calibrated deck with one line added that writes its gain curve (``signoff sim`` of the gain bench that doc/doc.mk derives from benches/calibrated.sp) at each corner, 2026-12-25.
+
+.. figure:: spread.png
+   :width: 600
+
+   Each output's distance from the mean of the eight, over 30 mismatch samples at tt, each sample calibrated by the DC search of the calibrated bench and each output into a diode load. The dashed lines are the 2% limit of current_match. The largest distance is 0.96% (sample 4), and the slices' common mode lies within 23.9 mV of two thirds of the supply in every sample. bias_core is simulated from its extracted layout and every other block from its schematic. Run: ``signoff sim signoff/skycalbias.toml bank_match --corner tt --samples 30``, 2026-12-25.
+
+.. figure:: drift.png
+   :width: 600
+
+   Replica error against temperature with the code held, after calibration at the marked point of each corner. The dashed lines are the 30 mV window. bias_core is simulated from its extracted layout and every other block from its schematic. Run: the drift runs of 2026-12-25.
+
+.. figure:: model_errors.png
+   :width: 600
+
+   Stand-in for the model's error histogram, drawn from the ten calibrations of tests/cases/model_calibrations.csv. These are test inputs written for the plot's reader and are not a model result. The histogram is redrawn from the model bench's calibrations.csv (1000 calibrations a corner) once that bench is built, with ``make plots MODEL_CALIBRATIONS=FILE`` (cal_yield, PENDING).

@@ -1,0 +1,149 @@
+import csv
+import math
+from pathlib import Path
+
+from measure.waveform import MeasureError, crossings, read_table
+
+TRACE_COLUMNS = ["time", "v(vdd)", "v(rst_n)", "v(restart)", "v(ready)", "code", "error_mv"]
+MODEL_COLUMNS = ["calibration", "code", "error_mv"]
+
+
+def run_file(folder, name):
+    """The one file of this name under a signoff run folder."""
+    paths = sorted(Path(folder).rglob(name))
+    if len(paths) != 1:
+        raise MeasureError(f"{folder}: {len(paths)} files named {name}, expected exactly one")
+    return paths[0]
+
+
+def calibration_trace(path):
+    """Time in us, code, replica error and ready of the trace bench's waveform file."""
+    table = read_table(path)
+    if list(table) != TRACE_COLUMNS:
+        raise MeasureError(f"{path}: columns {list(table)}, expected {TRACE_COLUMNS}")
+    codes = table["code"]
+    if any(code != int(code) or not 0 <= code <= 63 for code in codes):
+        raise MeasureError(f"{path}: a code outside 0 to 63")
+    supply = table["v(vdd)"][-1]
+    if supply <= 0:
+        raise MeasureError(f"{path}: supply of {supply:g} V at the end")
+    ready = [level > supply / 2 for level in table["v(ready)"]]
+    if not any(ready):
+        raise MeasureError(f"{path}: ready never rises")
+    time_us = [time * 1e6 for time in table["time"]]
+    return {
+        "time_us": time_us,
+        "code": [int(code) for code in codes],
+        "error_mv": table["error_mv"],
+        "ready": ready,
+        "release_us": crossings(time_us, table["v(rst_n)"], supply / 2, "rise"),
+        "restart_us": crossings(time_us, table["v(restart)"], supply / 2, "rise"),
+    }
+
+
+def gain_curve(path):
+    """Frequency in Hz and gain in dB of one slice, from the calibrated deck's .ac."""
+    table = read_table(path)
+    names = list(table)
+    if names != ["frequency", "gain"]:
+        raise MeasureError(f"{path}: columns {names}, expected frequency and gain")
+    frequency, gain = table["frequency"], table["gain"]
+    if frequency[0] <= 0 or any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise MeasureError(f"{path}: frequency must be positive and rising")
+    return frequency, gain
+
+
+def drift_curve(path):
+    """Temperature in C and replica error from 2/3 supply in mV, from the drift bench's sweep."""
+    table = read_table(path)
+    names = list(table)
+    if len(names) != 3 or names[1:] != ["v(vdd)", "v(xip.vrep)"]:
+        raise MeasureError(f"{path}: columns {names}, expected the sweep, v(vdd) and v(xip.vrep)")
+    temperatures = table[names[0]]
+    if len(temperatures) < 2 or any(later <= earlier for earlier, later in zip(temperatures, temperatures[1:])):
+        raise MeasureError(f"{path}: temperature must rise through the sweep")
+    if any(supply <= 0 for supply in table["v(vdd)"]):
+        raise MeasureError(f"{path}: supply at or below zero")
+    errors = [(output - 2 * supply / 3) * 1e3 for output, supply in zip(table["v(xip.vrep)"], table["v(vdd)"])]
+    return temperatures, errors
+
+
+def run_temperature(path):
+    """The temperature in C that signoff set in a run's deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".temp")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise MeasureError(f"{path}: expected one .temp line")
+    try:
+        return float(found[0][1])
+    except ValueError:
+        raise MeasureError(f"{path}: .temp of {found[0][1]}") from None
+
+
+def sample_currents(folder, name="calibrated_currents.txt", count=8):
+    """The eight output currents of every mismatch sample under a run folder, by sample folder."""
+    folder = Path(folder)
+    paths = sorted(folder.rglob(name))
+    if not paths:
+        raise MeasureError(f"{folder}: no {name}")
+    samples = {}
+    for path in paths:
+        table = read_table(path)
+        currents = [abs(values[-1]) for values in list(table.values())[1:]]
+        if len(currents) != count:
+            raise MeasureError(f"{path}: {len(currents)} currents, expected {count}")
+        if min(currents) <= 0:
+            raise MeasureError(f"{path}: an output carries no current")
+        samples[path.parent.relative_to(folder).as_posix()] = currents
+    return samples
+
+
+def deviations_pct(currents):
+    """Each output's distance from the mean of all, in percent of the mean, with its sign."""
+    if not currents:
+        raise MeasureError("no currents")
+    mean = sum(currents) / len(currents)
+    if mean <= 0:
+        raise MeasureError(f"mean current of {mean:g}")
+    return [(current - mean) / mean * 100 for current in currents]
+
+
+def model_errors(path):
+    """Codes and errors in mV of the model's calibrations, from its CSV file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or [field.strip() for field in rows[0]] != MODEL_COLUMNS:
+        raise MeasureError(f"{path}: header must be {','.join(MODEL_COLUMNS)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no calibrations")
+    seen = set()
+    codes, errors = [], []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(MODEL_COLUMNS):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(MODEL_COLUMNS)}")
+        try:
+            calibration, code, error = int(row[0]), int(row[1]), float(row[2])
+        except ValueError as problem:
+            raise MeasureError(f"{path}:{number}: {problem}") from None
+        if calibration in seen:
+            raise MeasureError(f"{path}:{number}: calibration {calibration} repeated")
+        if not 0 <= code <= 63:
+            raise MeasureError(f"{path}:{number}: code {code} outside 0 to 63")
+        if not math.isfinite(error):
+            raise MeasureError(f"{path}:{number}: error not finite")
+        seen.add(calibration)
+        codes.append(code)
+        errors.append(error)
+    return codes, errors
+
+
+def inside_pct(errors, window_mv):
+    """Share of calibrations within +-window_mv, in percent."""
+    if not errors:
+        raise MeasureError("no calibrations")
+    return sum(abs(error) <= window_mv for error in errors) / len(errors) * 100
