@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// cmp = 1 when vrep - vtap exceeds the offset, read on the strobe's rising edge with a fresh noise draw
+// cmp = (vrep - vtap - offset + noise n) > 0, with a fresh normal draw n at every strobe
 module comparator (
   input  logic strobe,
   input  real  vrep,
@@ -12,6 +12,10 @@ module comparator (
 
   initial cmp = 1'b0;
 
-  always @(posedge strobe) cmp <= (vrep - vtap - offset + noise * model_random::normal()) > 0.0;
+  // decide 1 ns after the strobe, as the latch does, so the inputs are read after that clock's updates
+  always @(posedge strobe) begin
+    #1;
+    cmp = (vrep - vtap - offset + noise * model_random::normal()) > 0.0;
+  end
 
 endmodule

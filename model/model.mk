@@ -1,0 +1,8 @@
+# the model's benches at typical; CI runs them at every corner through signoff run
+model: all
+	signoff sim signoff/skycalbias.toml model --corner tt
+
+agreement: all
+	signoff sim signoff/skycalbias.toml agreement --corner tt
+
+.PHONY: model agreement
