@@ -26,3 +26,4 @@ fi
 cat "$out/run.log"
 grep -q '^checks = [0-9][0-9]*$' "$out/run.log"
 grep -q '^failures = [0-9][0-9]*$' "$out/run.log"
+grep -q '^misses = [0-9][0-9]*$' "$out/run.log"

@@ -153,15 +153,17 @@ def parameters(folder):
     return values
 
 
-def write_parameters(path, values):
-    Path(path).write_text("".join(f"{name} {value:.10g}\n" for name, value in values.items()))
+def write_parameters(path, values, corner):
+    lines = [f"# written by the model bench's characterisation at {corner}\n"]
+    lines += [f"{name} {value:.10g}\n" for name, value in values.items()]
+    Path(path).write_text("".join(lines))
 
 
 def read_parameters(path):
     values = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         if len(fields) != 2:
             raise MeasureError(f"{path}:{number}: expected a name and a value")

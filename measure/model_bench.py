@@ -29,6 +29,7 @@ class Run:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise MeasureError(f"no {missing} in the environment; run through signoff") from None
         for path in (self.header, self.netlist):
@@ -117,7 +118,7 @@ def characterise(run):
     spice(run.template("model_blocks.sp", {"feed": feed}))
     values = characterisation.parameters(run.folder)
     path = run.folder / "model_parameters.txt"
-    characterisation.write_parameters(path, values)
+    characterisation.write_parameters(path, values, run.corner)
     return path, values, worst
 
 

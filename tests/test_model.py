@@ -160,7 +160,7 @@ def test_copies_deck_has_every_copy_and_the_header():
 def test_parameters_round_trip(tmp_path):
     values = {"reference_current": 8.5e-6, "dac_gain_0": 3.05}
     path = tmp_path / "parameters.txt"
-    characterisation.write_parameters(path, values)
+    characterisation.write_parameters(path, values, "tt")
     assert characterisation.read_parameters(path) == pytest.approx(values)
 
 
