@@ -1,11 +1,9 @@
-import csv
-import math
 from pathlib import Path
 
+from measure.model_yield import read_calibrations
 from measure.waveform import MeasureError, crossings, read_table
 
 TRACE_COLUMNS = ["time", "v(vdd)", "v(rst_n)", "v(restart)", "v(ready)", "code", "error_mv"]
-MODEL_COLUMNS = ["calibration", "code", "error_mv"]
 
 
 def run_file(folder, name):
@@ -112,34 +110,10 @@ def deviations_pct(currents):
 
 def model_errors(path):
     """Codes and errors in mV of the model's calibrations, from its CSV file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or [field.strip() for field in rows[0]] != MODEL_COLUMNS:
-        raise MeasureError(f"{path}: header must be {','.join(MODEL_COLUMNS)}")
-    if len(rows) < 2:
+    records = read_calibrations(path)
+    if not records:
         raise MeasureError(f"{path}: no calibrations")
-    seen = set()
-    codes, errors = [], []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(MODEL_COLUMNS):
-            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(MODEL_COLUMNS)}")
-        try:
-            calibration, code, error = int(row[0]), int(row[1]), float(row[2])
-        except ValueError as problem:
-            raise MeasureError(f"{path}:{number}: {problem}") from None
-        if calibration in seen:
-            raise MeasureError(f"{path}:{number}: calibration {calibration} repeated")
-        if not 0 <= code <= 63:
-            raise MeasureError(f"{path}:{number}: code {code} outside 0 to 63")
-        if not math.isfinite(error):
-            raise MeasureError(f"{path}:{number}: error not finite")
-        seen.add(calibration)
-        codes.append(code)
-        errors.append(error)
-    return codes, errors
+    return [code for _, code, _ in records], [error for _, _, error in records]
 
 
 def inside_pct(errors, window_mv):

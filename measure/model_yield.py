@@ -1,4 +1,5 @@
 import csv
+import math
 from pathlib import Path
 
 from .waveform import MeasureError
@@ -16,6 +17,7 @@ def read_calibrations(path):
     if not rows or rows[0] != ["calibration", "code", "error_mv"]:
         raise MeasureError(f"{path}: the header is not calibration,code,error_mv")
     records = []
+    seen = set()
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != 3:
             raise MeasureError(f"{path}:{number}: {len(row)} fields, expected 3")
@@ -23,8 +25,14 @@ def read_calibrations(path):
             records.append((int(row[0]), int(row[1]), float(row[2])))
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
-        if not 0 <= records[-1][1] <= 63:
-            raise MeasureError(f"{path}:{number}: code {records[-1][1]} outside 0 to 63")
+        calibration, code, error = records[-1]
+        if not 0 <= code <= 63:
+            raise MeasureError(f"{path}:{number}: code {code} outside 0 to 63")
+        if not math.isfinite(error):
+            raise MeasureError(f"{path}:{number}: error not finite")
+        if calibration in seen:
+            raise MeasureError(f"{path}:{number}: calibration {calibration} repeated")
+        seen.add(calibration)
     return records
 
 
