@@ -144,7 +144,7 @@ The IP runs from 1.62 to 1.98 V on the 1.8 V devices, over -40 to 105 C. The row
 Results
 -------
 
-Each row below is a row of the sign-off configurations. A figure is the worst over the corners tt, ss_cold and ff_hot unless the corner column names fewer, and a row with samples is the worst of 30 fixed-seed mismatch samples (or their sigma, where stated). The source says whether a figure comes from the model, a schematic or the extracted layout, or for the search logic from its RTL or its routed layout. Rows of the whole circuit simulate the extracted bias_core (capacitance only) with every other block from its schematic. Rows marked stretch are printed and gate nothing. PENDING marks a row whose bench is not built yet (signoff/pending).
+Each row below is a row of the sign-off configurations. A figure is the worst over the corners tt, ss_cold and ff_hot unless the corner column names fewer, and a row with samples is the worst of 30 fixed-seed mismatch samples (or their sigma, where stated). The source says whether a figure comes from the model, a schematic or the extracted layout, or for the search logic from its RTL or its routed layout. Rows of the whole circuit simulate the extracted bias_core (capacitance only) with every other block from its schematic. Rows marked stretch are printed and gate nothing.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -153,7 +153,7 @@ Each row below is a row of the sign-off configurations. A figure is the worst ov
    * - Run
      - What was run
    * - ci
-     - .ci/run on a clean clone of commit abb87fb on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (25 minutes on 8 cores)
+     - .ci/run on a clean clone of commit 0299c2f on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (23 minutes on 8 cores)
    * - drift
      - ``signoff sim doc/plots.toml drift`` at tt, ss_cold and ff_hot, one corner at a time, on 2026-12-25 with the circuits, layout and RTL of commit abb87fb
    * - plots
@@ -257,52 +257,52 @@ Locked rows of the whole circuit:
      - ci
    * - cal_yield (1000 calibrations)
      - at least 99% within 45 mV
-     - PENDING
+     - 100% at every corner (worst error 11.8 mV)
      - every corner
      - model
-     - PENDING
+     - ci
    * - model_agreement
      - at most 1 LSB
-     - PENDING
+     - 0 LSB (codes 26, 32 and 20)
      - every corner
      - model against extracted layout
-     - PENDING
+     - ci
    * - logic_bench (failed checks)
      - 0
-     - PENDING
+     - 0 (one listed miss)
      - none
      - RTL around the model
-     - PENDING
+     - ci
    * - logic_checks
      - at least 100
-     - PENDING
+     - 326
      - none
      - RTL around the model
-     - PENDING
+     - ci
    * - logic_reset (unknown outputs)
      - 0
-     - PENDING
+     - 0
      - none
      - RTL in Icarus
-     - PENDING
-   * - flow_setup_slack
+     - ci
+   * - flow_setup_slack (5% derate)
      - at least 0 ns
-     - PENDING
-     - slow and fast, 5% derate
+     - 30.96 ns
+     - slow
      - routed layout
-     - PENDING
-   * - flow_hold_slack
+     - ci
+   * - flow_hold_slack (5% derate)
      - at least 0 ns
-     - PENDING
-     - slow and fast, 5% derate
+     - 0.0997 ns
+     - fast
      - routed layout
-     - PENDING
+     - ci
    * - flow_violations
      - 0
-     - PENDING
+     - 0
      - none
      - routed layout
-     - PENDING
+     - ci
 
 Locked row of the drawn core alone:
 
@@ -405,19 +405,19 @@ The project's rows at the crossings (signoff/crossings.toml), worst over the fiv
    * - crossing_comparator_offset
      - within 5 mV
      - -0.49 mV
-     - worst crossing
+     - ff_hot_rhigh
      - schematic
      - ci
    * - crossing_comparator_decision
      - at most 10 ns
      - 1.48 ns
-     - worst crossing
+     - ss_hot
      - schematic
      - ci
    * - crossing_comparator_hysteresis
      - within 1 mV
      - 0.29 mV
-     - worst crossing
+     - ss_hot
      - schematic
      - ci
    * - crossing_tail_margin
@@ -456,6 +456,51 @@ The project's rows at the crossings (signoff/crossings.toml), worst over the fiv
      - ss_hot, 1 us
      - extracted layout
      - ci
+
+Calibration yield
+-----------------
+
+The yield of the calibration comes from a real-number model of the reference, the trim DAC, the replica, the divider and the comparator, run in Verilator against the search's RTL at 20 MHz. At each corner the model bench characterises the blocks on the kit's models (bias_core from its extracted layout, every other block from its schematic), finds the offsets of 30 comparator and 30 divider copies in one deck with the kit's mismatch switched on, estimates the comparator's input-referred noise from .noise, and then runs 1000 calibrations with seeded draws of those offsets and that noise. The noise figure is an estimate, because ngspice has no periodic noise analysis and its integration band is assumed (model/README.md). Run: ci.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 12 16 16
+
+   * - Corner
+     - Comparator offset sigma
+     - Divider offset sigma
+     - Noise (estimate)
+     - Codes
+     - Worst error
+     - Within 45 mV
+   * - tt
+     - 1.84 mV
+     - 0.65 mV
+     - 0.23 mV
+     - 26 to 27
+     - 11.8 mV
+     - 100%
+   * - ss_cold
+     - 1.79 mV
+     - 0.59 mV
+     - 0.20 mV
+     - 32 to 33
+     - 6.3 mV
+     - 100%
+   * - ff_hot
+     - 1.87 mV
+     - 0.72 mV
+     - 0.26 mV
+     - 19 to 20
+     - 9.5 mV
+     - 100%
+
+The comparator's own mismatch samples give a larger sigma (2.57 mV over 100 samples at tt) than the 30 copies of the model bench, and the cause of the difference is not known. With the budget's 5 mV comparator sigma, 3 mV divider sigma and 1 mV of noise, all 1000 calibrations at tt still lie within 45 mV, the worst at 23.1 mV (the model bench's calibrations run by hand at tt on 2026-12-25). With no offset and no noise, the model's code equals the code of the whole circuit on transistors at every corner (model_agreement).
+
+Search logic
+------------
+
+The search's RTL (rtl/cal_search.sv) runs in a self-checking testbench around the model with the characterised typical parameters (benches/logic_tb.sv, 326 checks in run ci). It covers crossings at codes 0, 1, 7, 8, 9, 55, 56, 57, 62 and 63, a comparator stuck high and stuck low, noisy decisions, a restart in each phase and after ready, a reset glitch, a reference rising at time constants of 0.2 to 2 us, and a 100 us supply ramp followed by a restart. Every search is checked for ready after the last decision and after two clocks of the half cell off, for a code frozen while ready is high, and for ready within the clock budget. One case is a listed miss: with a reference rising at a 2 us time constant the code ends two above the crossing of the current at the last decision, because the current still moves about two codes between the last two decisions. The reference of this design settles within 0.8 us of the supply ramp (startup row). An Icarus reset test holds cmp and restart unknown until reset releases and finds no unknown output after it. The search routes through the kit's OpenROAD flow on sky130_fd_sc_hd at 20 MHz with the slow and fast corners and a 5% derate, and the transistor netlist of the idle bench is synthesized with the same cell exclusions as the flow.
 
 Temperature drift
 -----------------
@@ -521,4 +566,4 @@ The plots are drawn by doc/plots.py from the runs named in each caption. ``make 
 .. figure:: model_errors.png
    :width: 600
 
-   Stand-in for the model's error histogram, drawn from the ten calibrations of tests/cases/model_calibrations.csv. These are test inputs written for the plot's reader and are not a model result. The histogram is redrawn from the model bench's calibrations.csv (1000 calibrations a corner) once that bench is built, with ``make plots MODEL_CALIBRATIONS=FILE`` (cal_yield, PENDING).
+   Final replica error of the model's 1000 calibrations at tt, each with a seeded draw of comparator and divider offset and a fresh noise draw at every decision, with the window of cal_yield dashed. The error takes one value a code, -0.5 mV at code 26 (993 calibrations) and -11.8 mV at code 27 (7). Source: the real-number model with parameters characterised from the extracted bias_core and the other blocks' schematics. Run: ci (calibrations.csv of the model bench at tt).

@@ -137,6 +137,24 @@ Supply not saved in idle
 Trial inputs rounded
    ``alter vreplica dc = $&input`` passed six digits, which rounded the comparator's trial inputs to 10 uV. Altering with the vector's name keeps full precision.
 
+Model and logic
+---------------
+
+Decisions read before the clock's updates
+   The model's comparator decided on the strobe's rising edge, in the same time step as the clock edge that moves the code and the DAC current, so a decision could read the replica output of the previous code. It now decides 1 ns after the strobe, as the latch does.
+
+Gmin stepping with the replica beside the core
+   With the replica and bias_core in one deck, every DC point of the DAC characterisation needed gmin stepping under signoff's ngbehavior=hsa, which took 2.5 minutes a sweep. The replica is swept in a deck of its own, and the DAC is swept into a source held at the replica's input voltage at its crossing.
+
+A reference that is still rising at ready
+   The logic bench first ran on a typed-in parameter set with an ideal DAC. On the characterised typical set, the case with the reference rising at a 2 us time constant ends at code 49, where the crossing of the current at the last decision is 47. The current still moves about two codes between the last two decisions, so a one-code walk cannot land within one of it. The case stays in as a listed miss on the pending list. The cases at 0.2 to 1 us end within one code, and the drawn reference settles within 0.8 us of the supply ramp (startup row).
+
+Routing violations that only the final step saw
+   drt::check_drc, run as the flow's post-final-report hook, reported 520 violations (260 shorts) on a database that the router had reported clean. A new OpenROAD session that loads 6_final.odb reports none, and the same session does report shorts after two cells are moved onto each other. The cause was not found. The flow bench counts routing violations in its own session after the flow.
+
+Unknown test of a concatenation
+   In Icarus 13, $isunknown of a concatenation returned 1 with every bit known. The reset test reduces the outputs with XOR and tests that one bit.
+
 Supply wiring of the drawn core
 -------------------------------
 
@@ -149,9 +167,12 @@ Timed once at tt on this machine, one ngspice thread each: the top bench runs 49
 
 With the core extracted, the calibrated bench takes 34 s and the top bench about 100 s at tt, and the idle bench about 13 minutes since its tolerance was tightened. A run of .ci/run on a clean clone (2026-12-25, commit abb87fb, 8 cores, nothing else running) took 24 minutes 52 seconds. Outside CI, ``make top-gates`` took 34 and 35 minutes for its two corners, run side by side, and ``make rc-extract`` 7 minutes.
 
+With the model, the logic and the flow added, a run of .ci/run on a clean clone (2026-12-25, commit 0299c2f, 8 cores, nothing else running) took 23 minutes 1 second: the crossings configuration 435 s of spec runs, and the whole circuit 763 s of spec runs, led by the idle bench (12 minutes), and 151 s of faults. Alone with ``signoff sim`` at one corner, the model bench took 58 to 100 s, the agreement bench 58 to 96 s, the logic bench 30 s (most of it the Verilator build), the reset test under a second and the flow 78 s.
+
 Open items
 ----------
 
+- The model bench's 30 comparator copies in one deck give an offset sigma of 1.8 to 1.9 mV over the three corners (2.10 mV at tt with a second seed, run by hand), while the comparator bench's own mismatch samples give 2.71 mV (30 samples) and 2.57 mV (100 samples, signoff sim of comparator at tt on 2026-12-25) at tt. The cause of the difference was not found. The yield does not hang on it: the model bench's calibrations binary, run by hand at tt with the budget's sigmas (5 mV comparator, 3 mV divider, 1 mV noise), put all 1000 calibrations within 45 mV, the worst at 23.1 mV.
 - The reference alone moves 0.025% for 10 mV of 1 MHz ripple at ss_cold, above its 0.02% share. The ripple row itself (0.2%) is met.
 - The matching rows are sampled at tt. The calibrated deck under 30 samples on the extracted core (signoff sim of bank_match on 2026-12-25, commit abb87fb) gave a spread of 0.35 to 1.32% and ripple of up to 0.159% at ss_cold, and a spread of 0.19 to 0.71% and ripple of up to 0.073% at ff_hot. Cold and slow therefore leaves the least room in both figures.
 - The extracted wiring couples the DAC's drain nodes onto iref (see the ripple entry above). It costs about half of the ripple figure's room at ss_cold and is not yet removed from the layout.

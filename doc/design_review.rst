@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through against the requirements before design started, and again by a second reading later. Each finding below names the case that failed on the plan, what was changed, and what shows it now. A run that does not exist yet is named as one to come and stands on the pending list.
+The plan was worked through against the requirements before design started, and again by a second reading later. Each finding below names the case that failed on the plan, what was changed, and what shows it now.
 
 Findings on the plan
 --------------------
@@ -19,7 +19,7 @@ Findings on the plan
      - The model's 30 comparator and divider copies come from a corner section whose mismatch switch is off, so every copy is the same and the yield reads 100% on systematic error alone.
      - serious
      - The model bench builds its mismatch deck from a copy of the header with the switch on, prints the fitted sigmas and fails when the copies have no spread.
-     - model bench, to come (pending)
+     - model bench (comparator_sigma_mv, divider_sigma_mv, and a failure when the copies show no spread)
    * - R2
      - At ff_hot a 100 us ramp sampled 0.8 us after 1.62 V still sits 0.34 V below the final supply, and a 6 %/V reference misses the 2% start-up row.
      - serious
@@ -49,17 +49,17 @@ Findings on the plan
      - A slow DAC gate line reads low current during the coarse phase, and an up-only fine phase then ends 8 codes off.
      - serious
      - iref of about 20 units, the fine phase retests the bracket's lower edge and walks either way.
-     - startup row, ready_time; logic bench cases with a slowly rising current, to come (pending)
+     - startup row, ready_time; logic bench cases with a reference rising at time constants of 0.2 to 2 us (the 2 us case is a listed miss, see the pending list)
    * - R8
      - With every test above, the bracket end wraps from 64 to code 0.
      - minor
      - The code is clamped to 0 and 63.
-     - logic bench cases stuck above and stuck below, to come (pending)
+     - logic bench cases stuck above and stuck below, and crossings at codes 0, 1, 7, 8, 9, 55, 56, 57, 62 and 63
    * - R9
      - A search released on a slow ramp freezes the code for a lower supply.
      - minor
      - rst_n or restart must follow a settled supply.
-     - datasheet rule and a model run of a 100 us ramp with a restart, to come (pending)
+     - datasheet rule; logic bench case of a 100 us ramp followed by a restart
    * - R10
      - The CI time tally left out faults and the mismatch runs.
      - minor
@@ -137,7 +137,7 @@ The first cut met every transistor row on the schematic. It was then read netlis
      - Ready rose on the clock that turned the half cell off, so the outputs still moved by about 0.8% after ready.
      - minor
      - Ready rises two clocks after the half cell turns off.
-     - ready_time at every corner; logic bench, to come (pending)
+     - ready_time at every corner; logic bench check on every search that ready follows the last decision and two clocks of the half cell off
    * - F6
      - The comparator bench averaged its two flips and timed only decisions that changed the output, so neither hysteresis nor a one-sided failure showed.
      - minor
@@ -147,7 +147,7 @@ The first cut met every transistor row on the schematic. It was then read netlis
      - With the code held, the calibrated error drifts by about -1.7 mV/K at tt.
      - minor
      - Background retrim is later work. The datasheet states the temperature change that leaves the 30 mV window.
-     - datasheet sweep with the code held, to come (pending)
+     - datasheet, temperature drift with the code held at tt, ss_cold and ff_hot
    * - F8
      - Mismatch moved the calibrated code by a sigma of about 3.5 codes, and the fast, 105 C, 1.62 V crossing calibrates at code 10.
      - minor
@@ -157,7 +157,7 @@ The first cut met every transistor row on the schematic. It was then read netlis
      - The synthesized search used sky130_fd_sc_hd__lpflow_isobufsrc_1, which the stock flow keeps out.
      - minor
      - The idle bench simulates a netlist synthesized with the flow's own cell exclusions.
-     - flow and idle bench, to come (pending)
+     - flow bench; the build reads the flow's exclusions and refuses a netlist that holds an excluded cell, and the idle bench simulates that netlist
    * - F10
      - The comparator latch carries 50 fF per side so that implicit steps stay inside its regeneration.
      - minor

@@ -9,6 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt
+import numpy
 
 from doc.plot_data import (
     calibration_trace,
@@ -93,11 +94,13 @@ def draw_spread(folder, path):
 def draw_errors(csv_path, path):
     codes, errors = model_errors(csv_path)
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.hist(errors, bins=40, color="tab:blue")
+    # the error takes one value a code, so 1 mV bins and a log scale show the rare codes
+    edge = max(YIELD_WINDOW_MV + 5, max(abs(error) for error in errors) + 1)
+    axis.hist(errors, bins=numpy.arange(-edge, edge + 1, 1.0), color="tab:blue")
+    axis.set_yscale("log")
     window(axis, YIELD_WINDOW_MV, vertical=True)
     axis.set_xlabel("calibration error (mV)")
     axis.set_ylabel("calibrations")
-    axis.yaxis.get_major_locator().set_params(integer=True)
     share = inside_pct(errors, YIELD_WINDOW_MV)
     title = f"{Path(csv_path).name}: {len(errors)} calibrations, {share:.1f}% within {YIELD_WINDOW_MV} mV"
     axis.set_title(title, fontsize=10)

@@ -39,11 +39,13 @@ After reset release a two-flop synchronizer and 20 settling clocks lead into the
 | cal_search | rtl/cal_search.sv | clk rst_n restart cmp strobe half code[5:0] ready |
 | whole circuit | cells/skycalbias.spice | vdd vss code5..code0 half strobe cmp iout0..iout7 |
 
-The whole circuit takes the logic's outputs through sky130_fd_sc_hd__buf_2 cells. In the top bench the search runs as RTL inside ngspice through d_cosim, and in the idle bench as its synthesized netlist on the kit's standard-cell transistors.
+The whole circuit takes the logic's outputs through sky130_fd_sc_hd__buf_2 cells. In the top bench the search runs as RTL inside ngspice through d_cosim, and in the idle bench as its synthesized netlist on the kit's standard-cell transistors. That netlist is synthesized with the cell exclusions of the kit's OpenROAD flow, which routes the same search on sky130_fd_sc_hd.
+
+The calibration yield comes from a real-number model of the analog blocks (model/, described in model/README.md), run in Verilator against the unchanged RTL at 20 MHz. The model bench characterises the blocks at the corner, finds the offsets of 30 comparator and 30 divider copies with the kit's mismatch switched on, estimates the comparator noise from .noise, and runs 1000 seeded calibrations. The agreement bench compares the model's code with the transistors' code from the top deck. The same model, with the characterised typical parameters in tests/cases/logic_model.txt, drives the self-checking testbench of the search (benches/logic_tb.sv). doc/datasheet.rst states the IP with its pins, timing, every row and its temperature drift with the code held.
 
 ## Results
 
-All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit abb87fb, 25 minutes on 8 cores), which ran `signoff run` on the three configurations. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
+All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit 0299c2f, 23 minutes on 8 cores), which ran `signoff run` on the three configurations. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -70,15 +72,22 @@ All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit 
 | comparator_sigma, 30 samples at tt and ff_hot (project row) | at most 5 mV | 2.78 mV (ff_hot) | schematic |
 | comparator_hysteresis (project row) | within 1 mV | 0.20 mV (ss_cold) | schematic |
 | comparator_decision (project row) | at most 10 ns | 1.36 ns (ss_cold) | schematic |
-| cal_yield, model_agreement, logic and flow rows | | not built | signoff/pending |
+| cal_yield, 1000 modelled calibrations within 45 mV | at least 99% | 100% at every corner (worst error 11.8 mV, tt) | model |
+| model_agreement, model code against transistor code | at most 1 LSB | 0 (codes 26, 32, 20) | model, extracted core |
+| logic_bench, failed checks | 0 | 0 (and one listed miss, see signoff/pending) | RTL around the model |
+| logic_checks | at least 100 | 326 | RTL around the model |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL |
+| flow_setup_slack, slow and fast with 5% derate | at least 0 ns | 30.96 ns (slow) | routed search |
+| flow_hold_slack, slow and fast with 5% derate | at least 0 ns | 0.0997 ns (fast) | routed search |
+| flow_violations, routing and antenna | 0 | 0 | routed search |
 
-The core is 19,396 um2, with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match, and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault is caught too.
+The core is 19,396 um2, with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match, and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault, the model fault (one divider unit drawn 127 um long instead of 172 um, which takes cal_yield to 0 to 0.3%) and the logic fault (the fine walk's direction swapped, 18 failed checks) are caught too.
 
-The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot), fast at -40 C and 1.98 V (ff_cold), slow at -40 C with low resistors (ss_cold_rlow), fast at 105 C and 1.62 V (ff_hot_lowv), and fast at 105 C with high resistors (ff_hot_rhigh). signoff/crossings.toml holds the project's rows there, and the same run gave the figures below, on the extracted core.
+The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot), fast at -40 C and 1.98 V (ff_cold), slow at -40 C with low resistors (ss_cold_rlow), fast at 105 C and 1.62 V (ff_hot_lowv), and fast at 105 C with high resistors (ff_hot_rhigh). signoff/crossings.toml holds the project's rows there, and the same run gave the figures below, the comparator's from its schematic and the rest on the extracted core.
 
 | Row at the crossings | Limit | Figure |
 |---|---|---|
-| comparator offset, decision, hysteresis | 5 mV, 10 ns, 1 mV | -0.49 mV, 1.48 ns, 0.29 mV |
+| comparator offset, decision, hysteresis | 5 mV, 10 ns, 1 mV | -0.49 mV (ff_hot_rhigh), 1.48 ns (ss_hot), 0.29 mV (ss_hot) |
 | tail margin | at least 50 mV | 78.9 mV (ss_hot) |
 | tail margin, 30 samples at ss_cold_rlow | at least 50 mV | 81.6 mV |
 | bank margin | at least 50 mV | 68.9 mV (ss_cold_rlow) |
@@ -88,7 +97,7 @@ The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot
 
 ## Building and checking
 
-The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, Python 3, and the sky130A kit under $PDK_ROOT. `make test` makes its own Python environment with pytest under build/.
+The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice with XSPICE and d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME (platform sky130hd), Magic, Netgen, KLayout, Python 3, and the sky130A kit under $PDK_ROOT. `make test` makes its own Python environment with pytest under build/.
 
 Run the whole circuit at typical, which prints the code, the calibration error and the ready time of both searches:
 
@@ -98,6 +107,6 @@ Run the tests of the measurement code:
 
     make test
 
-`make all` builds the co-simulated search, its synthesized netlist and the core's GDS (build/layout/bias_core.gds). `make signoff` runs the three sign-off configurations (the whole circuit, the drawn core and the crossings), and `make crossings` the crossings alone. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
+`make all` builds the co-simulated search, its synthesized netlist and the core's GDS (build/layout/bias_core.gds). `make model` and `make agreement` run the model's benches at typical, and `make logic-tb`, `make reset-test` and `make route` the search's testbench, reset test and flow. `make signoff` runs the three sign-off configurations (the whole circuit, the drawn core and the crossings), and `make crossings` the crossings alone. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
 
-Three targets are too long for CI and are run by hand. `make top-gates` runs the whole circuit with the synthesized search on the kit's transistors at ss_cold and ff_hot. `make rc-extract` extracts the core with wiring resistance and prints each output's source-rail drop. `make layout/bias_core.png` draws the layout plot.
+Three targets are too long for CI and are run by hand. `make top-gates` runs the whole circuit with the synthesized search on the kit's transistors at ss_cold and ff_hot. `make rc-extract` extracts the core with wiring resistance and prints each output's source-rail drop. `make layout/bias_core.png` draws the layout plot. `make plot-runs PLOT_RUNS=FOLDER` repeats the datasheet's runs (about an hour), and `make plots PLOT_RUNS=FOLDER MODEL_CALIBRATIONS=FILE` draws its plots in a Python environment of its own with matplotlib, outside CI and outside `make test`.
