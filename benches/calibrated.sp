@@ -289,6 +289,7 @@ wrdata calibrated_bank.txt @m.xshadow_master.msky130_fd_pr__pfet_01v8_lvt[vds] @
 * slice gain and bandwidth
 ac dec 20 1meg 20g
 let gain = db(v(out0p) - v(out0n))
+wrdata calibrated_gain.txt gain
 let drop = gain - gain[0]
 meas ac bw_hz when drop = -3 fall = 1
 let gain_db = gain[0]

@@ -49,6 +49,14 @@ tran 1n 9.4u
 
 let supply = v(vdd)
 let high = supply[length(supply) - 1] / 2
+
+* calibration trace for the datasheet
+set wr_singlescale
+set wr_vecnames
+let code = (v(code0) gt high) + 2 * (v(code1) gt high) + 4 * (v(code2) gt high) + 8 * (v(code3) gt high) + 16 * (v(code4) gt high) + 32 * (v(code5) gt high)
+let error_mv = (v(xip.vrep) - 2 * v(vdd) / 3) * 1e3
+wrdata trace.txt v(vdd) v(rst_n) v(restart) v(ready) code error_mv
+
 meas tran release_time when v(rst_n)=$&high rise=1
 meas tran restart_time when v(restart)=$&high rise=1
 meas tran ready_first when v(ready)=$&high rise=1

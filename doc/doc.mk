@@ -9,17 +9,11 @@ $(PLOT_VENV)/bin/python:
 	$(PYTHON) -m venv $(PLOT_VENV)
 	$(PLOT_VENV)/bin/pip install -q matplotlib==3.11.2
 
-# the calibrated deck writes its figures only, so a copy that also writes the gain curve is run
-$(PLOT_RUNS)/gain.toml: benches/calibrated.sp
-	mkdir -p $(@D)
-	sed '/^let gain = /a wrdata calibrated_gain.txt gain' $< >$(PLOT_RUNS)/gain.sp
-	grep -q '^wrdata calibrated_gain.txt gain' $(PLOT_RUNS)/gain.sp
-	printf 'kind = "models"\nkit = "sky130"\ninclude = ["signoff/skycalbias.limits.toml", "benches/benches.toml"]\n\n[[bench]]\nname = "gain"\ndeck = "$(PLOT_RUNS)/gain.sp"\n' >$@
-
-plot-runs: build/layout/bias_core.gds build/rtl/cal_search_cosim.vvp $(PLOT_RUNS)/gain.toml
-	signoff sim doc/plots.toml trace --corner tt --out $(PLOT_RUNS)/trace
+# the trace comes from the top bench and the gain curves from the calibrated bench, as CI runs them
+plot-runs: build/layout/bias_core.gds build/rtl/cal_search_cosim.vvp
+	signoff sim signoff/skycalbias.toml top --corner tt --out $(PLOT_RUNS)/trace
 	for corner in $(CORNERS); do \
-	  signoff sim $(PLOT_RUNS)/gain.toml gain --corner $$corner --out $(PLOT_RUNS)/gain_$$corner || exit 1; \
+	  signoff sim signoff/skycalbias.toml calibrated --corner $$corner --out $(PLOT_RUNS)/gain_$$corner || exit 1; \
 	done
 	signoff sim signoff/skycalbias.toml bank_match --corner tt --samples 30 -j 2 --out $(PLOT_RUNS)/bank_match
 	for corner in $(CORNERS); do \

@@ -15,7 +15,7 @@ def run_file(folder, name):
 
 
 def calibration_trace(path):
-    """Time in us, code, replica error and ready of the trace bench's waveform file."""
+    """Time in us, code, replica error and ready of the top bench's trace file."""
     table = read_table(path)
     if list(table) != TRACE_COLUMNS:
         raise MeasureError(f"{path}: columns {list(table)}, expected {TRACE_COLUMNS}")
