@@ -153,11 +153,9 @@ Each row below is a row of the sign-off configurations. A figure is the worst ov
    * - Run
      - What was run
    * - ci
-     - .ci/run on a clean clone of commit 0299c2f on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (23 minutes on 8 cores)
+     - .ci/run on a clean clone of commit 243873f on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (22 minutes on 8 cores)
    * - drift
      - ``signoff sim doc/plots.toml drift`` at tt, ss_cold and ff_hot, one corner at a time, on 2026-12-25 with the circuits, layout and RTL of commit abb87fb
-   * - plots
-     - ``signoff sim`` of the trace bench at tt, of the gain bench at tt, ss_cold and ff_hot, and of bank_match with 30 samples at tt, on 2026-12-25 with the circuits, layout and RTL of commit abb87fb
 
 Locked rows of the whole circuit:
 
@@ -541,22 +539,22 @@ The drift bench (benches/drift.sp) calibrates the whole circuit at the corner's 
 Plots
 -----
 
-The plots are drawn by doc/plots.py from the runs named in each caption. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib.
+The plots are drawn by doc/plots.py from the runs named in each caption. The trace is the top bench's, the gain curves the calibrated bench's and the spread the bank_match bench's, as CI runs them. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs and the drift runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib.
 
 .. figure:: trace.png
    :width: 600
 
-   Calibration at power-up and after a restart at tt, whole circuit with the search in RTL through d_cosim and bias_core from its extracted layout. The dotted lines mark the release of rst_n (where the 1 us supply ramp crosses 1.62 V) and the restart at 5.2 us, and the shaded spans show ready. Both searches end at code 26, with ready 2.26 us after the release and 2.31 us after the restart. Run: ``signoff sim doc/plots.toml trace --corner tt``, 2026-12-25.
+   Calibration at power-up and after a restart at tt, whole circuit with the search in RTL through d_cosim and bias_core from its extracted layout. The dotted lines mark the release of rst_n (where the 1 us supply ramp crosses 1.62 V) and the restart at 5.2 us, and the shaded spans show ready. Both searches end at code 26, with ready 2.26 us after the release and 2.31 us after the restart. Run: ci (the top bench at tt).
 
 .. figure:: gain.png
    :width: 600
 
-   Gain of one calibrated slice against frequency, driven at its input common mode through 50 ohm and loaded by the next slice. The dashed line is the 10 dB floor at typical and the dotted line 600 MHz. The gain is 15.6, 16.6 and 14.4 dB and the bandwidth 1131, 956 and 1387 MHz at tt, ss_cold and ff_hot. bias_core is simulated from its extracted layout and every other block from its schematic. Run: the calibrated deck with one line added that writes its gain curve (``signoff sim`` of the gain bench that doc/doc.mk derives from benches/calibrated.sp) at each corner, 2026-12-25.
+   Gain of one calibrated slice against frequency, driven at its input common mode through 50 ohm and loaded by the next slice. The dashed line is the 10 dB floor at typical and the dotted line 600 MHz. The gain is 15.6, 16.6 and 14.4 dB and the bandwidth 1131, 956 and 1387 MHz at tt, ss_cold and ff_hot. bias_core is simulated from its extracted layout and every other block from its schematic. Run: ci (the calibrated bench at each corner).
 
 .. figure:: spread.png
    :width: 600
 
-   Each output's distance from the mean of the eight, over 30 mismatch samples at tt, each sample calibrated by the DC search of the calibrated bench and each output into a diode load. The dashed lines are the 2% limit of current_match. The largest distance is 0.96% (sample 4), and the slices' common mode lies within 23.9 mV of two thirds of the supply in every sample. bias_core is simulated from its extracted layout and every other block from its schematic. Run: ``signoff sim signoff/skycalbias.toml bank_match --corner tt --samples 30``, 2026-12-25.
+   Each output's distance from the mean of the eight, over 30 mismatch samples at tt, each sample calibrated by the DC search of the calibrated bench and each output into a diode load. The dashed lines are the 2% limit of current_match. The largest distance is 0.96% (sample 4), and the slices' common mode lies within 23.9 mV of two thirds of the supply in every sample. bias_core is simulated from its extracted layout and every other block from its schematic. Run: ci (the bank_match bench, 30 samples at tt).
 
 .. figure:: drift.png
    :width: 600

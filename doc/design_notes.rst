@@ -167,7 +167,7 @@ Timed once at tt on this machine, one ngspice thread each: the top bench runs 49
 
 With the core extracted, the calibrated bench takes 34 s and the top bench about 100 s at tt, and the idle bench about 13 minutes since its tolerance was tightened. A run of .ci/run on a clean clone (2026-12-25, commit abb87fb, 8 cores, nothing else running) took 24 minutes 52 seconds. Outside CI, ``make top-gates`` took 34 and 35 minutes for its two corners, run side by side, and ``make rc-extract`` 7 minutes.
 
-With the model, the logic and the flow added, a run of .ci/run on a clean clone (2026-12-25, commit 0299c2f, 8 cores, nothing else running) took 23 minutes 1 second: the crossings configuration 435 s of spec runs, and the whole circuit 763 s of spec runs, led by the idle bench (12 minutes), and 151 s of faults. Alone with ``signoff sim`` at one corner, the model bench took 58 to 100 s, the agreement bench 58 to 96 s, the logic bench 30 s (most of it the Verilator build), the reset test under a second and the flow 78 s.
+With the model, the logic and the flow added, a run of .ci/run on a clean clone (2026-12-25, commit 0299c2f, 8 cores, nothing else running) took 23 minutes 1 second: the crossings configuration 435 s of spec runs, and the whole circuit 763 s of spec runs, led by the idle bench (12 minutes), and 151 s of faults. The next run, on commit 243873f, took 21 minutes 39 seconds (395 s, 740 s and 134 s). Alone with ``signoff sim`` at one corner, the model bench took 58 to 100 s, the agreement bench 58 to 96 s, the logic bench 30 s (most of it the Verilator build), the reset test under a second and the flow 78 s.
 
 Open items
 ----------

@@ -45,7 +45,7 @@ The calibration yield comes from a real-number model of the analog blocks (model
 
 ## Results
 
-All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit 0299c2f, 23 minutes on 8 cores), which ran `signoff run` on the three configurations. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
+All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit 243873f, 22 minutes on 8 cores), which ran `signoff run` on the three configurations. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
