@@ -16,7 +16,7 @@ vb5 b5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 vhalf half 0 0
 
 xref vdd 0 iref cgm_ref
-xcore vdd 0 iref b0 b1 b2 b3 b4 b5 half iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep bias_core
+xcore vdd 0 iref b0 b1 b2 b3 b4 b5 half 0 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep vdd bias_core
 
 * output loads, 100 uA at about 0.85 V, as the slices' tail inputs
 vmeter0 iout0 load0 0

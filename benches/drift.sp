@@ -17,7 +17,7 @@ vcode5 code5 0 {bit5 * vdd}
 vhalf half 0 {half_on * vdd}
 vstrobe strobe 0 0
 
-xip vdd 0 code5 code4 code3 code2 code1 code0 half strobe cmp
+xip vdd 0 code5 code4 code3 code2 code1 code0 half 0 0 strobe cmp
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 skycalbias
 
 * eight gain slices as loads, inputs at their common mode

@@ -14,10 +14,12 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rreset reset_source rst_n 50
 vrestart restart 0 0
+vtrack track 0 0
 
-xlogic vdd 0 clk rst_n restart cmp strobe half code5 code4 code3 code2 code1 code0 ready cal_search
+xlogic vdd 0 clk rst_n restart track cmp strobe half probe_up probe_down code5 code4 code3 code2 code1 code0 ready
++ cal_search
 
-xip vdd 0 code5 code4 code3 code2 code1 code0 half strobe cmp
+xip vdd 0 code5 code4 code3 code2 code1 code0 half probe_up probe_down strobe cmp
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 skycalbias
 
 * loads on their own supply, so only the output currents cross from the ip

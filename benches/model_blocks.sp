@@ -10,7 +10,8 @@ rsupply supply vdd 0.5
 * the replica itself is swept in a deck of its own, because with it every code needs gmin stepping
 xreference vdd 0 iref_out cgm_ref
 vmeter_iref iref_out iref 0
-xcore vdd 0 iref b0 b1 b2 b3 b4 b5 half_drive iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep_out bias_core
+xcore vdd 0 iref b0 b1 b2 b3 b4 b5 half_drive 0 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep_out vdd
++ bias_core
 vmeter_irep irep_out irep 0
 vfeed irep 0 {feed}
 

@@ -9,7 +9,7 @@ vramp src 0 pwl(0 0 {ramp} {vdd})
 rsource src vdd 10
 
 xref vdd 0 iref cgm_ref
-xcore vdd 0 iref 0 0 0 0 0 0 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep bias_core
+xcore vdd 0 iref 0 0 0 0 0 0 0 0 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep vdd bias_core
 
 * output loads, 100 uA at about 0.85 V
 vmeter iout0 load0 0

@@ -17,17 +17,20 @@ vreset reset_source 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rreset reset_source rst_n 50
 vrestart restart_source 0 pwl(0 0 {restart_at} 0 {restart_at + 1n} {vdd} {restart_at + 200n} {vdd} {restart_at + 201n} 0)
 rrestart restart_source restart 50
+vtrack track_source 0 0
+rtrack track_source track 50
 
 * search logic
-ainputs [clk rst_n restart cmp] [clk_d rst_n_d restart_d cmp_d] logic_in
+ainputs [clk rst_n restart track cmp] [clk_d rst_n_d restart_d track_d cmp_d] logic_in
 .model logic_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=10p fall_delay=10p
-asearch [clk_d rst_n_d restart_d cmp_d] [strobe_d half_d ready_d code5_d code4_d code3_d code2_d code1_d code0_d] search
+asearch [clk_d rst_n_d restart_d track_d cmp_d] [strobe_d half_d probe_up_d probe_down_d ready_d
++ code5_d code4_d code3_d code2_d code1_d code0_d] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_search_cosim.vvp"] delay=10p
-aoutputs [strobe_d half_d ready_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [strobe half ready code5 code4 code3 code2 code1 code0] logic_out
+aoutputs [strobe_d half_d probe_up_d probe_down_d ready_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [strobe half probe_up probe_down ready code5 code4 code3 code2 code1 code0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-xip vdd 0 code5 code4 code3 code2 code1 code0 half strobe cmp
+xip vdd 0 code5 code4 code3 code2 code1 code0 half probe_up probe_down strobe cmp
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 skycalbias
 
 * eight gain slices as loads, inputs at their common mode

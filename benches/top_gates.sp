@@ -18,11 +18,13 @@ vreset reset_source 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 rreset reset_source rst_n 50
 vrestart restart_source 0 pwl(0 0 {restart_at} 0 {restart_at + 1n} {vdd} {restart_at + 200n} {vdd} {restart_at + 201n} 0)
 rrestart restart_source restart 50
+vtrack track 0 0
 
 * search logic as synthesized, on the kit's standard-cell transistors
-xlogic vdd 0 clk rst_n restart cmp strobe half code5 code4 code3 code2 code1 code0 ready cal_search
+xlogic vdd 0 clk rst_n restart track cmp strobe half probe_up probe_down code5 code4 code3 code2 code1 code0 ready
++ cal_search
 
-xip vdd 0 code5 code4 code3 code2 code1 code0 half strobe cmp
+xip vdd 0 code5 code4 code3 code2 code1 code0 half probe_up probe_down strobe cmp
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 skycalbias
 
 * eight gain slices as loads, inputs at their common mode

@@ -1,9 +1,10 @@
-.subckt skycalbias vdd vss code5 code4 code3 code2 code1 code0 half strobe cmp
+.subckt skycalbias vdd vss code5 code4 code3 code2 code1 code0 half probe_up probe_down strobe cmp
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 
 * reference and trimmed current
 xreference vdd vss iref cgm_ref
-xcore vdd vss iref b0 b1 b2 b3 b4 b5 half_drive iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep bias_core
+xcore vdd vss iref b0 b1 b2 b3 b4 b5 half_drive probe_up_drive probe_down_drive
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep vrep bias_core
 
 * replica against the two-thirds tap
 xreplica vdd vss irep vgate vrep replica
@@ -18,6 +19,8 @@ xbuffer_b3 code3 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
 xbuffer_b4 code4 vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
 xbuffer_b5 code5 vss vss vdd vdd b5 sky130_fd_sc_hd__buf_2
 xbuffer_half half vss vss vdd vdd half_drive sky130_fd_sc_hd__buf_2
+xbuffer_probe_up probe_up vss vss vdd vdd probe_up_drive sky130_fd_sc_hd__buf_2
+xbuffer_probe_down probe_down vss vss vdd vdd probe_down_drive sky130_fd_sc_hd__buf_2
 xbuffer_strobe strobe vss vss vdd vdd strobe_drive sky130_fd_sc_hd__buf_2
 
 * wire estimates
@@ -34,5 +37,7 @@ cw_b3 b3 vss 10f
 cw_b4 b4 vss 10f
 cw_b5 b5 vss 10f
 cw_half half_drive vss 10f
+cw_probe_up probe_up_drive vss 10f
+cw_probe_down probe_down_drive vss 10f
 
 .ends skycalbias

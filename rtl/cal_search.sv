@@ -1,13 +1,18 @@
 module cal_search #(
   parameter int SETTLE_CYCLES = 20,
-  parameter int FINE_STEPS = 8
+  parameter int FINE_STEPS = 8,
+  parameter int TRACK_GAP = 2,
+  parameter int TRACK_THRESHOLD = 4
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       restart,
+  input  logic       track,
   input  logic       cmp,
   output logic       strobe,
   output logic       half,
+  output logic       probe_up,
+  output logic       probe_down,
   output logic [5:0] code,
   output logic       ready
 );
@@ -45,6 +50,23 @@ module cal_search #(
 
   assign restart_rise = restart_sync[1] & ~restart_sync[2];
 
+  // track synchronizer
+  logic [1:0] track_sync;
+  logic       track_on;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) track_sync <= 2'b00;
+    else track_sync <= {track_sync[0], track};
+
+  assign track_on = track_sync[1];
+
+  // jitter of the decision interval, so that no ripple frequency aliases to a constant
+  logic [7:0] lfsr;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) lfsr <= 8'h01;
+    else lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
+
   state_t     state;
   logic [4:0] settle_count;
   logic [1:0] phase;
@@ -52,6 +74,14 @@ module cal_search #(
   logic [1:0] quiet_count;
   logic       above;
   logic       decide;
+
+  // background decisions
+  logic       testing;
+  logic       test_down;
+  logic [1:0] test_phase;
+  logic [3:0] gap_count;
+  logic [2:0] count_up;
+  logic [2:0] count_down;
 
   // cmp high means the replica output is above the tap, so more current is needed
   assign above = cmp;
@@ -68,6 +98,14 @@ module cal_search #(
       half <= 1'b1;
       strobe <= 1'b0;
       ready <= 1'b0;
+      probe_up <= 1'b0;
+      probe_down <= 1'b0;
+      testing <= 1'b0;
+      test_down <= 1'b0;
+      test_phase <= '0;
+      gap_count <= '0;
+      count_up <= '0;
+      count_down <= '0;
     end else if (restart_rise) begin
       // phase and steps are set again on the way into each phase
       state <= SETTLE;
@@ -77,6 +115,13 @@ module cal_search #(
       half <= 1'b1;
       ready <= 1'b0;
       strobe <= 1'b0;
+      probe_up <= 1'b0;
+      probe_down <= 1'b0;
+      testing <= 1'b0;
+      test_phase <= '0;
+      gap_count <= '0;
+      count_up <= '0;
+      count_down <= '0;
     end else begin
       strobe <= 1'b0;
 
@@ -154,6 +199,61 @@ module cal_search #(
           half <= 1'b0;
           if (quiet_count == 2'd2) ready <= 1'b1;
           else quiet_count <= quiet_count + 2'd1;
+
+          if (!ready || !track_on) begin
+            probe_up <= 1'b0;
+            probe_down <= 1'b0;
+            testing <= 1'b0;
+            test_phase <= '0;
+            gap_count <= '0;
+            count_up <= '0;
+            count_down <= '0;
+          end else if (!testing) begin
+            if (gap_count == 4'd0) begin
+              testing <= 1'b1;
+              probe_up <= !test_down;
+              probe_down <= test_down;
+            end else begin
+              gap_count <= gap_count - 4'd1;
+            end
+          end else begin
+            // the probe settles two clocks, the third strobes, as in the search
+            test_phase <= test_phase + 2'd1;
+            strobe <= (test_phase == 2'd1);
+
+            if (test_phase == 2'd2) begin
+              testing <= 1'b0;
+              test_phase <= '0;
+              test_down <= !test_down;
+              probe_up <= 1'b0;
+              probe_down <= 1'b0;
+              gap_count <= 4'(TRACK_GAP) + {1'b0, lfsr[2:0]};
+
+              // each test's count rises when it reads past its neighbour and falls, not below
+              // zero, when it does not; the code steps only at the threshold
+              if (!test_down) begin
+                if (!above) begin
+                  if (count_up != 3'd0) count_up <= count_up - 3'd1;
+                end else if (count_up == 3'(TRACK_THRESHOLD - 1)) begin
+                  if (code != TOP_CODE) code <= code + 6'd1;
+                  count_up <= '0;
+                  count_down <= '0;
+                end else begin
+                  count_up <= count_up + 3'd1;
+                end
+              end else begin
+                if (above) begin
+                  if (count_down != 3'd0) count_down <= count_down - 3'd1;
+                end else if (count_down == 3'(TRACK_THRESHOLD - 1)) begin
+                  if (code != 6'd0) code <= code - 6'd1;
+                  count_up <= '0;
+                  count_down <= '0;
+                end else begin
+                  count_down <= count_down + 3'd1;
+                end
+              end
+            end
+          end
         end
 
         default: state <= SETTLE;

@@ -2,10 +2,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_mirror_bank_matches_its_generator():
-    typed = subprocess.run([sys.executable, str(ROOT / "cells" / "mirror_bank.py")],
+@pytest.mark.parametrize("cell", ["mirror_bank", "trim_dac"])
+def test_netlist_matches_its_generator(cell):
+    typed = subprocess.run([sys.executable, str(ROOT / "cells" / f"{cell}.py")],
                            capture_output=True, text=True, check=True).stdout
-    assert typed == (ROOT / "cells" / "mirror_bank.spice").read_text()
+    assert typed == (ROOT / "cells" / f"{cell}.spice").read_text()
