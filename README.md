@@ -29,15 +29,15 @@ After reset release a two-flop synchronizer and 20 settling clocks lead into the
 | Block | File | Ports |
 |---|---|---|
 | cgm_ref | cells/cgm_ref.spice | vdd vss iref |
-| trim_dac | cells/trim_dac.spice | vdd vss iref isum b0..b5 half |
+| trim_dac | cells/trim_dac.spice (typed out by cells/trim_dac.py) | vdd vss iref isum b0..b5 half probe_up probe_down probe_load irep |
 | mirror_bank | cells/mirror_bank.spice (typed out by cells/mirror_bank.py) | vdd vss isum iout0..iout7 irep |
-| bias_core | cells/bias_core.spice, drawn by layout/bias_core.tcl | vdd vss iref b0..b5 half iout0..iout7 irep |
+| bias_core | cells/bias_core.spice, drawn by layout/bias_core.tcl | vdd vss iref b0..b5 half probe_up probe_down iout0..iout7 irep probe_load |
 | replica | cells/replica.spice | vdd vss irep vgate vrep |
 | divider | cells/divider.spice | vdd vss vtap vgate |
 | strongarm | cells/strongarm.spice | vdd vss inp inn strobe cmp |
 | gain_slice | cells/gain_slice.spice | vdd vss ibias inp inn outp outn |
-| cal_search | rtl/cal_search.sv | clk rst_n restart cmp strobe half code[5:0] ready |
-| whole circuit | cells/skycalbias.spice | vdd vss code5..code0 half strobe cmp iout0..iout7 |
+| cal_search | rtl/cal_search.sv | clk rst_n restart track cmp strobe half probe_up probe_down code[5:0] ready |
+| whole circuit | cells/skycalbias.spice | vdd vss code5..code0 half probe_up probe_down strobe cmp iout0..iout7 |
 
 The whole circuit takes the logic's outputs through sky130_fd_sc_hd__buf_2 cells. In the top bench the search runs as RTL inside ngspice through d_cosim, and in the idle bench as its synthesized netlist on the kit's standard-cell transistors. That netlist is synthesized with the cell exclusions of the kit's OpenROAD flow, which routes the same search on sky130_fd_sc_hd.
 
