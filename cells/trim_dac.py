@@ -43,7 +43,7 @@ def main():
     lines.append(unit("xh1", "hmid", "vss"))
 
     lines += ["", "* probe cells, one unit each"]
-    lines.append(unit("xpu", "cu", "vss", "one lsb: a band of two lsb covers the worst carry's step error (design notes)"))
+    lines.append(unit("xpu", "cu", "vss", "one lsb: a band of two lsb covers the worst carry's step error at 3 sigma"))
     lines.append(unit("xpd", "cd", "vss"))
 
     lines += ["", "* steering pairs"]

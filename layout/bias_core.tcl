@@ -11,7 +11,7 @@ array set size {
     bias_diode  {7 2.5 1}
 }
 array set count {
-    dac_master 9  dac_base 27  dac_half 2
+    dac_master 9  dac_base 27  dac_half 2  dac_probe 2
     bank_master 2  bank_output 4  bank_replica 2
 }
 set dac_rows 13
@@ -262,7 +262,7 @@ for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
     lappend dac_groups b$bit [expr {1 << $bit}]
 }
 lappend dac_groups half $count(dac_half)
-set dac_units 0
+set dac_units $count(dac_probe)
 foreach {name units} $dac_groups {incr dac_units $units}
 if {$dac_rows % 2 == 0} {error "the DAC array needs an odd number of rows for its centre unit"}
 set dac_columns [expr {int(ceil(double($dac_units) / $dac_rows))}]
@@ -270,11 +270,38 @@ if {$dac_columns % 2 == 0} {incr dac_columns}
 
 set dac_nets [list iref base]
 for {set bit 0} {$bit < $bits} {incr bit} {lappend dac_nets c$bit}
-lappend dac_nets ch hmid
+lappend dac_nets ch hmid cu cd
+
+# Column track slots. iref has none, and the first slot is left empty to
+# keep drain tracks away from the iref tie beside the first column. The probe
+# nets share the half cell's slots, which is checked once the units are placed.
+set dac_slots [list {} base c0 c1 c2 c3 c4 c5 {ch cu} {hmid cd}]
+foreach entry $dac_slots {
+    foreach net $entry {set slot($net) [lsearch $dac_slots $entry]}
+}
 set track_pitch 0.7
-set dac_px [expr {max($dac_l + 1.38, [llength $dac_nets] * $track_pitch + 0.4)}]
+set dac_px [expr {max($dac_l + 1.38, [llength $dac_slots] * $track_pitch + 0.4)}]
 set dac_py [expr {$dac_w + 1.38}]
 set dac_pattern [centroid $dac_rows $dac_columns $dac_px $dac_py $dac_groups]
+
+# probe units on the innermost spare pair, mirrored through the centre,
+# which leaves every other group where the centroid put it
+proc spare_pair {rows columns pitch_x pitch_y pattern names} {
+    set best {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set partner "[expr {$rows - 1 - $row}],[expr {$columns - 1 - $column}]"
+            if {[dict exists $pattern "$row,$column"] || [dict exists $pattern $partner] || "$row,$column" eq $partner} continue
+            set distance [expr {hypot(($column - ($columns - 1) / 2.0) * $pitch_x, ($row - ($rows - 1) / 2.0) * $pitch_y)}]
+            if {$best eq {} || $distance < [lindex $best 0] - 1e-9} {set best [list $distance "$row,$column" $partner]}
+        }
+    }
+    if {$best eq {}} {error "no spare pair left for $names"}
+    foreach key [lrange $best 1 end] name $names {dict set pattern $key [list $name 0]}
+    return $pattern
+}
+if {$count(dac_probe) != 2} {error "the probe units must be one mirrored pair"}
+set dac_pattern [spare_pair $dac_rows $dac_columns $dac_px $dac_py $dac_pattern {up down}]
 
 set dac_x0 0.0
 set dac_y0 0.0
@@ -287,10 +314,16 @@ proc dac_nets {group index} {
         base {return {base vss}}
         b* {return [list c[string range $group 1 end] vss]}
         half {return [expr {$index == 0 ? {ch hmid} : {hmid vss}}]}
+        up {return {cu vss}}
+        down {return {cd vss}}
     }
 }
 
 array unset track_span
+
+# iref tie between the left dummies' gate pads and the first unit column
+set tie_x [expr {$dac_x0 + $dac_px - 0.28}]
+set tie_span {}
 for {set row 0} {$row < $dac_rows + 2} {incr row} {
     set band [expr {$dac_y0 + $row * $dac_py}]
     tap p [expr {$dac_x0 + 0.2}] [expr {$dac_x0 + $dac_width - 0.2}] [expr {$band + 0.235}]
@@ -314,41 +347,59 @@ for {set row 0} {$row < $dac_rows + 2} {incr row} {
                 strip_to $unit $side [expr {$band + 0.3}]
                 continue
             }
+            if {$net eq "iref"} {
+                # master diode onto its own gate line
+                strip_to $unit $side [lindex [dict get $unit pad] 3]
+                continue
+            }
             set from [dict get $unit $side]
-            set to [expr {$left_edge + 0.55 + [lsearch $dac_nets $net] * $track_pitch}]
+            set to [expr {$left_edge + 0.55 + $slot($net) * $track_pitch}]
             via1 $from $gate_y v h
             rect metal2 [expr {min($from, $to) - 0.16}] [expr {$gate_y - 0.14}] [expr {max($from, $to) + 0.16}] [expr {$gate_y + 0.14}]
             via2 $to $gate_y h v
             lappend track_span($column,$net) $gate_y
         }
         set gate_pad [dict get $unit pad]
+
+        # metal1 over the channel, tied to the source strip, keeps the drain
+        # stubs and tracks above it off the iref gate
+        rect metal1 [expr {[dict get $unit left] + 0.3}] [expr {$gate_y - $dac_w / 2.0}] \
+            [dict get $unit right] [expr {$gate_y + $dac_w / 2.0}]
     }
 
-    # gate line, tied to the iref track of the middle column
+    # gate line, tied to a track at the edge of the left dummy column, which
+    # no drain track passes
     if {$row >= 1 && $row <= $dac_rows} {
         lassign $gate_pad -> pad_y1 -> pad_y2
-        set line_x1 [expr {$dac_x0 + 1.5 * $dac_px - $dac_l / 2.0}]
-        set line_x2 [expr {$dac_x0 + ($dac_columns + 0.5) * $dac_px + $dac_l / 2.0}]
-        rect metal1 $line_x1 $pad_y1 $line_x2 $pad_y2
-        set middle [expr {($dac_columns + 1) / 2}]
-        set tie_x [expr {$dac_x0 + $middle * $dac_px + 0.55}]
         set tie_y [expr {($pad_y1 + $pad_y2) / 2.0}]
+        set line_x2 [expr {$dac_x0 + ($dac_columns + 0.5) * $dac_px + $dac_l / 2.0}]
+        rect metal1 [expr {$tie_x - 0.16}] $pad_y1 $line_x2 $pad_y2
         via1 $tie_x $tie_y h h
         via2 $tie_x $tie_y h v
-        lappend track_span($middle,iref) $tie_y
+        lappend tie_span $tie_y
+
+        # metal2 over the gate line, grounded on the right strap, keeps the
+        # drain tracks crossing it off iref
+        rect metal2 [expr {$tie_x + 0.33}] $pad_y1 [expr {$dac_x0 + $dac_width + 1.16}] $pad_y2
+        via1 [expr {$dac_x0 + $dac_width + 1.0}] $tie_y h h
     }
 }
 
-# column tracks and the buses above the array
+# iref tie track, column tracks and bus heights above the array
 set bus_y0 [expr {$dac_y0 + $dac_height + 0.6}]
 set bus_pitch 0.8
 foreach net $dac_nets {
     set bus_y($net) [expr {$bus_y0 + [lsearch $dac_nets $net] * $bus_pitch}]
-    rect metal2 $dac_x0 [expr {$bus_y($net) - 0.2}] [expr {$dac_x0 + $dac_width}] [expr {$bus_y($net) + 0.2}]
 }
+rect metal3 [expr {$tie_x - 0.19}] [expr {[tcl::mathfunc::min {*}$tie_span] - 0.19}] [expr {$tie_x + 0.19}] [expr {$bus_y(iref) + 0.19}]
+via2 $tie_x $bus_y(iref) h v
 foreach key [array names track_span] {
     lassign [split $key ,] column net
-    set x [expr {$dac_x0 + $column * $dac_px + 0.55 + [lsearch $dac_nets $net] * $track_pitch}]
+    if {[info exists holder($column,$slot($net))]} {
+        error "column $column holds $holder($column,$slot($net)) and $net on one track"
+    }
+    set holder($column,$slot($net)) $net
+    set x [expr {$dac_x0 + $column * $dac_px + 0.55 + $slot($net) * $track_pitch}]
     set low [tcl::mathfunc::min {*}$track_span($key)]
     rect metal3 [expr {$x - 0.19}] [expr {$low - 0.19}] [expr {$x + 0.19}] [expr {$bus_y($net) + 0.19}]
     via2 $x $bus_y($net) h v
@@ -367,8 +418,9 @@ rect metal1 [expr {$dac_x0 - 1.4}] $dac_y0 [expr {$dac_x0 - 0.6}] $dac_height
 rect metal1 [expr {$dac_x0 + $dac_width + 0.6}] $dac_y0 [expr {$dac_x0 + $dac_width + 1.4}] $dac_height
 
 # steering switches, complement inverters and cascode bias
-# rows from the bottom: A switches to isum, B switches to vdd, C inverter
-# nfets and bias sinks over a ground tie, D inverter and bias pfets in a well
+# rows from the bottom: A switches to isum or a probe target, B switches to
+# vdd, C inverter nfets and bias sinks over a ground tie, D inverter and bias
+# pfets in a well
 lassign $size(switch) switch_w switch_l
 lassign $size(inverter_n) inverter_nw inverter_nl
 lassign $size(inverter_p) inverter_pw inverter_pl
@@ -377,8 +429,8 @@ lassign $size(bias_sink) bias_sw bias_sl
 lassign $size(bias_diode) bias_dw bias_dl
 
 set cells {}
-for {set bit 0} {$bit < $bits} {incr bit} {lappend cells [list c$bit b$bit b${bit}n]}
-lappend cells {ch half halfn}
+for {set bit 0} {$bit < $bits} {incr bit} {lappend cells [list c$bit b$bit b${bit}n isum]}
+lappend cells {ch half halfn isum} {cu probe_up probe_upn probe_load} {cd probe_down probe_downn irep}
 set bias_l [expr {max($bias_sl, $bias_pl, $bias_dl)}]
 set bias_x [expr {$dac_x0 + 1.5 + $bias_l / 2.0}]
 set bias_pitch [expr {$bias_l + 1.6}]
@@ -386,14 +438,20 @@ set nbias_x [expr {$bias_x + $bias_pitch + $bias_l / 2.0 + 0.9}]
 set vcp_x [expr {$nbias_x + $track_pitch}]
 set isum_x [expr {$nbias_x + 2 * $track_pitch}]
 
-# Each switch column sits over a DAC column, with its track for the steered
-# node on that column's second track position. Below a bus only the tracks of
-# lower buses can run there, so the switch tracks meet no DAC track.
+# Each switch column sits over a DAC column or past the array's right edge,
+# with its track for the steered node on that column's second track position.
+# Below a bus only the tracks of lower buses can run there, so the switch
+# tracks meet no DAC track.
 set base_x [expr {$dac_x0 + ceil(($isum_x + 0.8 - $dac_x0) / $dac_px) * $dac_px}]
 set bit_x0 [expr {$base_x + $dac_px}]
 set block_x0 [expr {$dac_x0 + 0.5}]
 set block_x1 [expr {$bit_x0 + [llength $cells] * $dac_px}]
-if {$block_x1 > $dac_x0 + $dac_width} {error "switch columns run past the DAC array"}
+
+# buses from the first unit column, so that none runs beside the iref bus,
+# out to the last switch column
+foreach net [lsearch -all -inline -not $dac_nets iref] {
+    rect metal2 [expr {$dac_x0 + $dac_px}] [expr {$bus_y($net) - 0.2}] [expr {max($dac_x0 + $dac_width, $block_x1)}] [expr {$bus_y($net) + 0.2}]
+}
 
 proc row_top {band widths pad} {
     return [expr {$band + 0.735 + [tcl::mathfunc::max {*}$widths] + $pad + 0.2}]
@@ -460,18 +518,26 @@ proc track {x y1 y2} {
 set port_line_y0 [expr {$block_top + 0.8}]
 set port_line_pitch 0.9
 set port_lines {}
+set targets {}
 
 foreach cell $cells {
-    lassign $cell steered gate
+    lassign $cell steered gate -> target
     set left_edge [expr {$bit_x0 + [lsearch $cells $cell] * $dac_px}]
     set x [expr {$left_edge + 0.6}]
     set c_x [expr {$left_edge + 0.55 + $track_pitch}]
     set b_x [expr {$left_edge + 0.55 + 2 * $track_pitch}]
     set bn_x [expr {$left_edge + 0.55 + 3 * $track_pitch}]
 
+    # a probe switch leaves the isum rail and takes a track of its own
     set to_isum [row_device sky130_fd_pr__nfet_01v8 $switch_w $switch_l $x $row_a]
-    strip_to $to_isum left [expr {$row_a + 0.2}]
-    to_track $to_isum right $c_x
+    if {$target eq "isum"} {
+        strip_to $to_isum left [expr {$row_a + 0.2}]
+        to_track $to_isum right $c_x
+    } else {
+        set t_x [expr {$left_edge + 0.55 + 4 * $track_pitch}]
+        lappend targets $target $t_x [to_track $to_isum left $t_x 0.25]
+        to_track $to_isum right $c_x -0.25
+    }
     set pa [to_track $to_isum pad $b_x]
 
     set to_vdd [row_device sky130_fd_pr__nfet_01v8 $switch_w $switch_l $x $row_b]
@@ -496,6 +562,17 @@ foreach cell $cells {
     track $b_x $pa $line_y
     via3 $b_x $line_y v
     lappend port_lines [list $gate $b_x $line_y]
+}
+
+# probe targets go up to metal4 lines out to the verticals beside the bank,
+# on the heights of the first port lines, which end far to the left
+set target_lines {}
+foreach {net x y} $targets {
+    lassign [lindex $port_lines [llength $target_lines]] -> port_x line_y
+    if {$port_x > $x - 1.0} {error "the $net line would meet a port line"}
+    track $x $y $line_y
+    via3 $x $line_y v
+    lappend target_lines [list $net $x $line_y]
 }
 
 # base switch, always on
@@ -565,6 +642,7 @@ set right_nets {}
 foreach {name units} $bank_groups {
     if {$name ne "master"} {lappend right_nets [lindex $bank_net($name) 1]}
 }
+lappend right_nets probe_load
 
 set bank_x0 [expr {$isum_x + 0.6}]
 set bank_y0 [expr {$port_line_y0 + [llength $port_lines] * $port_line_pitch + 1.5}]
@@ -579,6 +657,12 @@ foreach net $right_nets {
     set vertical($net) [expr {$bank_x1 + 0.6 + [lsearch $right_nets $net] * $track_pitch}]
 }
 array unset vertical_span
+foreach line $target_lines {
+    lassign $line net x y
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$vertical($net) + 0.165}] [expr {$y + 0.2}]
+    via3 $vertical($net) $y v
+    lappend vertical_span($net) $y
+}
 
 proc bank_track {net y} {
     global left_nets right_nets vertical vertical_span bank_x0 bank_x1
@@ -742,7 +826,7 @@ foreach line $port_lines {
     rect metal4 $cell_x0 [expr {$y - 0.2}] [expr {$x + 0.165}] [expr {$y + 0.2}]
     label_port $name metal4 $cell_x0 [expr {$y - 0.2}] [expr {$cell_x0 + 0.4}] [expr {$y + 0.2}]
 }
-rect metal2 $cell_x0 [expr {$bus_y(iref) - 0.2}] $dac_x0 [expr {$bus_y(iref) + 0.2}]
+rect metal2 $cell_x0 [expr {$bus_y(iref) - 0.2}] [expr {$tie_x + 0.185}] [expr {$bus_y(iref) + 0.2}]
 label_port iref metal2 $cell_x0 [expr {$bus_y(iref) - 0.2}] [expr {$cell_x0 + 0.4}] [expr {$bus_y(iref) + 0.2}]
 foreach net $right_nets {
     label_port $net metal3 [expr {$vertical($net) - 0.19}] [expr {$core_top - 0.2}] [expr {$vertical($net) + 0.19}] [expr {$core_top + 0.19}]
@@ -774,7 +858,7 @@ set core_width [expr {($x2 - $x1) * $unit}]
 set core_height [expr {($y2 - $y1) * $unit}]
 puts [format "dac: %d x %d units of %s/%s in a ring of %d dummies, %d spare inside" $dac_rows $dac_columns $dac_w $dac_l \
     [expr {2 * ($dac_rows + $dac_columns) + 4}] [expr {$dac_rows * $dac_columns - [dict size $dac_pattern]}]]
-pattern_map $dac_rows $dac_columns $dac_pattern {master M base B b5 5 b4 4 b3 3 b2 2 b1 1 b0 0 half H}
+pattern_map $dac_rows $dac_columns $dac_pattern {master M base B b5 5 b4 4 b3 3 b2 2 b1 1 b0 0 half H up U down D}
 puts [format "bank: %d x %d units (mirror %s/%s nf %d under cascode %s/%s nf %d) in a ring of %d dummies, %d spare inside" \
     $bank_rows $bank_columns $mirror_w $mirror_l $mirror_nf $cascode_w $cascode_l $cascode_nf \
     [expr {2 * ($bank_rows + $bank_columns) + 4}] [expr {$bank_rows * $bank_columns - [dict size $bank_pattern]}]]
