@@ -122,7 +122,7 @@ xh0 ch iref hmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218
 xh1 hmid iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 
 * probe cells, one unit each
-xpu cu iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one lsb: a band of two lsb covers the worst carry's step error (design notes)
+xpu cu iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one lsb: a band of two lsb covers the worst carry's step error at 3 sigma
 xpd cd iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit
 
 * steering pairs
