@@ -7,7 +7,7 @@ rm -rf "$out"
 mkdir -p "$out"
 
 # the bench holds 65 copies of the model, so its C++ is built without optimization, which cuts
-# the build from two minutes to half a minute and leaves the run under a second
+# the build from two minutes to half a minute and leaves the run at a few seconds
 if ! verilator --binary --timing -Wno-fatal --build-jobs 2 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
     --top-module logic_tb -Mdir "$out/obj" -o logic_tb \
     model/parameters.sv model/random.sv -y model model/skycalbias_model.sv rtl/cal_search.sv benches/logic_tb.sv \

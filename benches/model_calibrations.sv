@@ -21,8 +21,8 @@ module model_calibrations;
   always #HALF_PERIOD clk = ~clk;
 
   cal_search search (
-    .clk(clk), .rst_n(rst_n), .restart(1'b0), .cmp(cmp),
-    .strobe(strobe), .half(half), .code(code), .ready(ready)
+    .clk(clk), .rst_n(rst_n), .restart(1'b0), .track(1'b0), .cmp(cmp),
+    .strobe(strobe), .half(half), .probe_up(), .probe_down(), .code(code), .ready(ready)
   );
 
   skycalbias_model analog (

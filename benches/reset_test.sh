@@ -1,5 +1,5 @@
 #!/bin/sh
-# the search's outputs after reset in Icarus, with cmp and restart unknown until rst_n releases
+# the search's outputs after reset in Icarus, with cmp and restart unknown until rst_n releases and track high or unknown
 set -eu
 
 out="${SIGNOFF_DIR:-build/reset_test}/reset_test"
@@ -19,5 +19,6 @@ if ! vvp -n "$out/reset_test.vvp" >"$out/run.log" 2>&1; then
 fi
 
 cat "$out/run.log"
-grep -q '^searches = 3$' "$out/run.log"
+grep -q '^searches = 4$' "$out/run.log"
 grep -q '^unknown_outputs = [0-9][0-9]*$' "$out/run.log"
+grep -q '^probes_in_reset = 0$' "$out/run.log"

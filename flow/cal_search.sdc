@@ -10,8 +10,8 @@ set_load 0.01 [all_outputs]
 # the comparator decides within 10 ns of the strobe
 set_input_delay -clock clk -max 15 [get_ports cmp]
 set_input_delay -clock clk -min 0 [get_ports cmp]
-set_input_delay -clock clk -max 5 [get_ports {rst_n restart}]
-set_input_delay -clock clk -min 0 [get_ports {rst_n restart}]
+set_input_delay -clock clk -max 5 [get_ports {rst_n restart track}]
+set_input_delay -clock clk -min 0 [get_ports {rst_n restart track}]
 
 set_output_delay -clock clk -max 5 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]

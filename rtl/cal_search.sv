@@ -227,7 +227,8 @@ module cal_search #(
               test_down <= !test_down;
               probe_up <= 1'b0;
               probe_down <= 1'b0;
-              gap_count <= 4'(TRACK_GAP) + {1'b0, lfsr[2:0]};
+              // the next test starts on the clock after the count reaches zero, hence the one less
+              gap_count <= 4'(TRACK_GAP - 1) + {1'b0, lfsr[2:0]};
 
               // each test's count rises when it reads past its neighbour and falls, not below
               // zero, when it does not; the code steps only at the threshold
