@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.tracking import quiet_figures
 from measure.waveform import read_table
 
-# the gain slice's tail current follows its bias input with this bandwidth (small-signal, tt)
-TAIL_BANDWIDTH = 100e6
+# the gain slice's tail node follows its bias current with this bandwidth (.ac at tt; 84 to 89 mhz over the corners)
+TAIL_BANDWIDTH = 87e6
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 figures = quiet_figures(read_table(folder / "track_quiet.txt"), TAIL_BANDWIDTH)

@@ -653,8 +653,12 @@ set bank_x1 [expr {$bank_x0 + $bank_width}]
 foreach net $left_nets {
     set vertical($net) [expr {$bank_x0 - 0.6 - [lsearch $left_nets $net] * $track_pitch}]
 }
-foreach net $right_nets {
-    set vertical($net) [expr {$bank_x1 + 0.6 + [lsearch $right_nets $net] * $track_pitch}]
+
+# a vdd vertical between the outputs and the replica feed, which carries the
+# - probe's steps
+set right_columns [linsert $right_nets [lsearch $right_nets irep] shield]
+foreach net $right_columns {
+    set vertical($net) [expr {$bank_x1 + 0.6 + [lsearch $right_columns $net] * $track_pitch}]
 }
 array unset vertical_span
 foreach line $target_lines {
@@ -671,6 +675,16 @@ proc bank_track {net y} {
     rect metal2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
     via2 $vertical($net) $y h v
     lappend vertical_span($net) $y
+}
+
+# vdd track, tied to the plate above in every column and to the shield vertical
+proc shield_track {y} {
+    global vertical bank_x0 bank_px bank_columns
+    rect metal2 $bank_x0 [expr {$y - 0.14}] [expr {$vertical(shield) + 0.2}] [expr {$y + 0.14}]
+    for {set column 0} {$column < $bank_columns + 2} {incr column} {
+        via2 [expr {$bank_x0 + ($column + 0.5) * $bank_px}] $y h h
+    }
+    via2 $vertical(shield) $y h v
 }
 
 for {set row 0} {$row < $bank_rows_all} {incr row} {
@@ -696,6 +710,12 @@ for {set row 0} {$row < $bank_rows_all} {incr row} {
             if {[dict get $bank_groups $group] > 1 && $mid_net ni $mid_nets} {lappend mid_nets $mid_net}
             if {$out_net ni $out_nets} {lappend out_nets $out_net}
         }
+
+        # irep goes last, between two vdd tracks, so the - probe's steps on it
+        # stay off the output tracks
+        if {"irep" in $out_nets} {
+            set out_nets [concat [lsearch -all -inline -not $out_nets irep] shield irep shield]
+        }
         set mid_y0 [expr {$supply_y2 + 0.045 + 0.28}]
         set mid_room [expr {int(($mirror_y + $mirror_finger / 2.0 - 0.16 - $mid_y0) / 0.48) + 1}]
         set out_y0 [expr {$cascode_y - $cascode_finger / 2.0 + 0.3}]
@@ -707,9 +727,15 @@ for {set row 0} {$row < $bank_rows_all} {incr row} {
             set track_y($net) [expr {$mid_y0 + [lsearch $mid_nets $net] * 0.48}]
             bank_track $net $track_y($net)
         }
+        set out_y $out_y0
         foreach net $out_nets {
-            set track_y($net) [expr {$out_y0 + [lsearch $out_nets $net] * 0.48}]
-            bank_track $net $track_y($net)
+            if {$net eq "shield"} {
+                shield_track $out_y
+            } else {
+                set track_y($net) $out_y
+                bank_track $net $out_y
+            }
+            set out_y [expr {$out_y + 0.48}]
         }
     }
 
@@ -788,6 +814,7 @@ set core_top [expr {$bank_y0 + $bank_height + 1.5}]
 foreach net $right_nets {
     track $vertical($net) [tcl::mathfunc::min {*}$vertical_span($net)] $core_top
 }
+track $vertical(shield) [tcl::mathfunc::min {*}$vertical_span(irep)] $core_top
 foreach net $left_nets {
     if {$net in {isum vcp}} continue
     track $vertical($net) [tcl::mathfunc::min {*}$vertical_span($net)] [tcl::mathfunc::max {*}$vertical_span($net)]
@@ -809,6 +836,7 @@ set y [expr {$bank_y0 + 1.0}]
 track $strap_x [expr {$row_b + 0.235}] $y
 via3 $strap_x $y v
 via3 [expr {$bank_x1 - 1.0}] $y v
+via3 $vertical(shield) $y v
 rect metal4 [expr {$bank_x1 - 1.2}] [expr {$y - 0.2}] [expr {$strap_x + 0.2}] [expr {$y + 0.2}]
 set ground_x [expr {$dac_x0 - 1.0}]
 set y [expr {$row_c + 0.235}]
