@@ -759,8 +759,8 @@ module logic_tb;
         if (!interval_seen[interval]) every_interval = 1'b0;
       check(every_interval, "track steady: an interval of the dither never came");
     end
-    // each draw sets when the next is taken, so the mean is about 9.1 clocks rather than 8.5
-    check(2 * interval_sum >= 17 * intervals && 2 * interval_sum <= 19 * intervals,
+    // the gap's three bits step once a decision through the whole lfsr cycle, 8.5 clocks on average
+    check(4 * interval_sum >= 33 * intervals && 4 * interval_sum <= 35 * intervals,
           $sformatf("track steady: mean interval %0.2f clocks", real'(interval_sum) / intervals));
     judge_tracking("track steady");
     track = 1'b0;

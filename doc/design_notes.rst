@@ -155,6 +155,21 @@ Routing violations that only the final step saw
 Unknown test of a concatenation
    In Icarus 13, $isunknown of a concatenation returned 1 with every bit known. The reset test reduces the outputs with XOR and tests that one bit.
 
+Tracking mode
+-------------
+
+The probe is one unit of the DAC's own array on each side, so the band is two LSB wide
+   A probe of exactly half an LSB leaves a band of one LSB, and any step error at a binary carry opens a gap in which the code cycles between two neighbours. The + test at code c asks whether c + 1 still reads above and the - test whether c - 1 already reads below, so the code holds while the crossing lies within one LSB of it. A step from c to c + 1 leaves the - test at c + 1 reading above as long as the two probes together exceed the step, that is while the step error e stays under 2m = 1 LSB. The unit sigma of about 3% gives the 31/32 carry, 63 switched units, a step sigma of 0.24 LSB and 0.71 LSB at three sigma. The two probe units add 0.04 LSB of sigma and the comparator's noise about 0.02 LSB, which leaves about 0.25 LSB at three sigma. Thermometer-coded MSBs (7 segments of 8 units) would bring the worst carry to 15 units and m to about 0.4 LSB, but the specification names a binary-weighted DAC and the segments need a decoder and a new steering array. Units four times larger would halve the sigma, but 25 um2 units already made the DAC's gate line too slow for an 8-code step in 100 ns (see above). The wider band costs held error: up to one LSB (11 mV at tt, code 26) plus offsets, inside the 20 mV of track_error and the 30 mV window.
+
+Net threshold of four
+   A rule of two agreeing decisions walks the code under the 4 mV that 10 mV of 1 MHz supply ripple puts at the comparator. Each test therefore keeps an up/down count that steps the code at a net four and then clears both counts, and the interval between decisions is jittered (5 to 12 clocks from an LFSR). A Python model of the rule gave a ramp error after the first step of 11.5 to 17.0 mV over the corners with a threshold of four at 2 mV/us, and up to 19.3 mV with eight, so the threshold is four. The logic bench shows the price: with 4 mV of ripple, a crossing within about 2 to 3.5 mV of a band edge can still take one step within 400 decisions. That step moves the code towards the crossing, and the foreground search leaves the crossing at least half an LSB (5 mV) inside both edges, so it is not seen on a steady supply.
+
+Decision interval one clock long
+   The gap counter started the next test on the clock after it reached zero, so decisions came 6 to 13 clocks apart instead of 5 to 12. The logic bench's interval check found it, and the counter loads one less.
+
+irep beside iout6 and iout7
+   In the drawn core irep runs beside iout6 (18.6 fF) and iout7 (7.5 fF). Before the tracking mode irep was quiet, but the - probe now switches a unit onto it at every - test. In track_quiet at tt on the extracted core, iout6 showed a 0.49% spike at probe_down's edge, 0.105% after the low-pass, against 0.004% on the schematic. irep's bank tracks now run last in each row between two vdd tracks, and a vdd metal 3 vertical separates it from iout7, which leaves 0.53 fF from irep to every output. The same bench then read 0.0186% at tt without ripple and 0.0355% at ff_hot with it (signoff sim of track_quiet on the extracted core, commit 77a9aa7), most of it a step common to all eight outputs when the - probe turns off.
+
 Supply wiring of the drawn core
 -------------------------------
 

@@ -60,12 +60,14 @@ module cal_search #(
 
   assign track_on = track_sync[1];
 
-  // jitter of the decision interval, so that no ripple frequency aliases to a constant
+  // jitter of the decision interval, so that no ripple frequency aliases to a constant; it steps
+  // once a decision, so every gap comes equally often and the logic is static with track low
   logic [7:0] lfsr;
+  logic       decision_end;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) lfsr <= 8'h01;
-    else lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
+    else if (decision_end) lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
 
   state_t     state;
   logic [4:0] settle_count;
@@ -82,6 +84,8 @@ module cal_search #(
   logic [3:0] gap_count;
   logic [2:0] count_up;
   logic [2:0] count_down;
+
+  assign decision_end = (state == DONE) && ready && track_on && testing && (test_phase == 2'd2);
 
   // cmp high means the replica output is above the tap, so more current is needed
   assign above = cmp;
