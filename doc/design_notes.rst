@@ -167,6 +167,9 @@ Net threshold of four
 Decision interval one clock long
    The gap counter started the next test on the clock after it reached zero, so decisions came 6 to 13 clocks apart instead of 5 to 12. The logic bench's interval check found it, and the counter loads one less.
 
+A dither that ran with track low
+   The first LFSR stepped on every clock from reset, so the held logic kept toggling with track low, and the idle bench on the synthesized search took about 24 minutes instead of 12. Its draws also set when the next was taken, so the mean interval came to 9.1 clocks and some gaps were rare. It now steps once a decision, which gives every gap equally often (8.5 clocks on average over its 255 draws) and leaves the logic static with track low.
+
 irep beside iout6 and iout7
    In the drawn core irep runs beside iout6 (18.6 fF) and iout7 (7.5 fF). Before the tracking mode irep was quiet, but the - probe now switches a unit onto it at every - test. In track_quiet at tt on the extracted core, iout6 showed a 0.49% spike at probe_down's edge, 0.105% after the low-pass, against 0.004% on the schematic. irep's bank tracks now run last in each row between two vdd tracks, and a vdd metal 3 vertical separates it from iout7, which leaves 0.53 fF from irep to every output. The same bench then read 0.0186% at tt without ripple and 0.0355% at ff_hot with it (signoff sim of track_quiet on the extracted core, commit 77a9aa7), most of it a step common to all eight outputs when the - probe turns off.
 

@@ -163,3 +163,98 @@ The first cut met every transistor row on the schematic. It was then read netlis
      - minor
      - Kept. Decisions take at most 1.5 ns of the 50 ns available at every corner and crossing.
      - comparator_decision row at every corner and crossing
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The drawn core, the model and the logic were read again after every row of the specification was met. G1 and G2 are taken up with the tracking mode's model and the flow's own LVS, in the work that follows this one, and stand open on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model bench's 30 comparator copies give an offset sigma of 1.8 to 1.9 mV at tt, the comparator bench's 30 mismatch samples 2.71 mV, and the yield rests on the lower figure.
+     - serious
+     - Open, for the next piece of work: one controlled comparison (the same seeds through both decks, or one device group's mismatch at a time), and the deck that is wrong mended.
+     - none yet; the pending list's model_comparator_spread
+   * - G2
+     - The flow's own final report counted 520 routing violations that no other check sees, and the routed search is proven clean only by the router's count.
+     - serious
+     - Open, for the next piece of work: the flow bench extracts its routed GDS and compares it by Netgen with a netlist written with power pins.
+     - none yet; the pending list's flow_lvs
+   * - G3
+     - trim_dac.spice was 117 typed-out unit devices with no generator.
+     - minor
+     - cells/trim_dac.py types it out, probe cells included.
+     - tests/test_generated.py, which fails when either generator's output differs from its netlist
+   * - G4
+     - The extracted DAC drains coupled onto iref (59.3 fF), most of the ripple figure's 0.146% at ss_cold.
+     - minor
+     - iref has no track in the DAC array; the master diodes tie to their own gate lines, which meet at the array's edge, and grounded metal covers each unit's channel and each gate line. 13.7 fF remain, and the ripple reads 0.111% at ss_cold.
+     - ripple row (calibrated bench) at every corner on the extracted core
+   * - G5
+     - With the code held, a 50 mV supply step after ready moves the calibrated error by 17 to 21 mV.
+     - minor
+     - The tracking mode.
+     - track_error and track_code at every corner, both ramp directions
+
+Review of the tracking mode
+---------------------------
+
+The plan of the tracking mode was worked through before it was built, with a Python model of the decision rule and short transistor runs. The cases below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Probes of half an LSB make a band exactly one step wide. At tt, code 26, the two probes covered 0.958 LSB, so with the crossing at 26.50 the code stepped to 27 and back every few decisions, with every output moving by 1.87%. Under mismatch the 31/32 carry's step has a sigma of 0.24 LSB, which opens gaps of up to half an LSB.
+     - serious
+     - Each probe is one unit of the DAC's array (1/2 + m LSB with m = 0.5), so the band is two LSB wide and closes only for a step error beyond one LSB, four sigma at the worst carry.
+     - track_overlap (30 mismatch samples at tt), track_quiet at every corner, the logic bench's steady cases at codes 12, 26 and 42
+   * - T2
+     - 10 mV of 1 MHz supply ripple puts about 4 mV at the comparator, and a rule of two agreeing decisions walks the code near a threshold.
+     - serious
+     - An up/down count of each test's decisions that steps at a net four and then clears, and decision intervals of 5 to 12 clocks drawn from an LFSR.
+     - track_quiet with and without ripple at every corner; the logic bench's ripple cases at seven frequencies, 2.5 MHz among them
+   * - T3
+     - A tracking deck with 60 us of ramps took about 23 minutes on one core, and an idle deck extended by 64 clocks about 22, beyond the CI plan.
+     - serious
+     - The decks start with the supply up and use diode loads, the ramp is 70 mV at 2 mV/us, and the idle bench reads the tracking current inside its own 4.2 us. Each deck was timed at tt and ss_cold before it joined CI.
+     - the CI run's own time (README)
+   * - T4
+     - A + probe cannot be an NMOS sink at the replica's input.
+     - minor
+     - The + cell sinks at vrep through the replica's load only, the - cell at irep, each steered to vdd when off.
+     - track_error and track_code at every corner
+   * - T5
+     - Read with the probe on, track_error includes the probe's own offset (about 6.7 mV at ff_hot).
+     - minor
+     - The error is read in the 25 ns before each probe turns on, at least two clocks after the last one turned off.
+     - track_error
+   * - T6
+     - The probe's switch edges put sub-ns spikes of 0.03 to 0.05% on the distributed currents, while the sustained change is 0.001%.
+     - minor
+     - track_quiet reads the currents after a first-order low-pass at the slice tail's bandwidth (87 MHz at tt, from an .ac run of the gain slice).
+     - track_quiet_pct
+   * - T7
+     - track falling cannot end a decision within one clock once it is synchronized, and a restart left the probe and counts as they were.
+     - minor
+     - Two flops, and the probe off and the code held within three clocks; rst_n and restart clear the probe and both counts.
+     - the logic bench's cases of track falling in each clock of a test and of restart and rst_n in each clock of a decision; the reset test
+   * - T8
+     - One step is 1/(27 + code) of the current, 1.3 to 2.7% over the codes 10 to 52 seen under mismatch, not 1.5 to 2.5%.
+     - minor
+     - The step rows are read in LSB of the step at that code.
+     - track_step
