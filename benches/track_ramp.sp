@@ -54,7 +54,8 @@ xload7 iout7 iout7 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.25 nf=6
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
-tran 1n $&stop_time
+* a step of at most 4 ns gave the same codes and error as 1 ns at tt in two thirds of the time
+tran 1n $&stop_time 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata track_ramp.txt v(vdd) v(xip.vrep) v(ready) v(restart) v(probe_up) v(probe_down)

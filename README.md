@@ -26,6 +26,13 @@ The trim DAC and the mirror bank form one drawn cell, bias_core, laid out by lay
 
 After reset release a two-flop synchronizer and 20 settling clocks lead into the coarse phase, which tests codes 8, 16 and on to 56 until the replica output falls below the tap. The fine phase retests the lower edge of that bracket and then walks one code at a time, down or up, until the decision flips. Each test holds the code for two clocks and strobes the comparator on the third. A half-LSB cell is on during tests and off once the code is held, which centres the quantization error. Ready rises two clocks after the half cell turns off, which follows the last decision, and the code is frozen while ready is high. A rising restart reruns the search from the same starting state. rst_n or restart must follow a settled supply, because the code is right only for the supply at which the search ran.
 
+With track high, the search keeps the code at the crossing as supply and temperature drift, in steps of one code. Track passes two synchronizer flops and acts only while ready is high, and ready stays high throughout. Every 5 to 12 clocks (8.5 on average, drawn from an 8-bit LFSR that steps once a decision) the logic makes a background decision in the search's own timing: a probe turns on, the comparator is strobed on the third clock, and the probe turns off. The tests alternate. The + test turns on probe_up, which sinks one DAC unit at the replica's output through its load only, so it asks whether the next code up would still read above. The - test turns on probe_down, which takes one unit from the replica's feed, so it asks whether the next code down would already read below. Both probe units sit in the DAC's own common-centroid array and are steered to vdd when off, so the probes move no distributed current. Each test keeps a count that rises when it reads past its neighbour and falls, never below zero, when it does not. When one count reaches four the code steps by one, clamped at 0 and 63, and both counts clear. The code therefore holds while the crossing lies within one code of it, which leaves room for the step error of a binary carry under mismatch, and 10 mV of 1 MHz supply ripple does not walk it. When track falls the probe is off and the code held within three clocks, and rst_n and restart clear the probes and counts, so tracking resumes only after the next ready. Tied low, track leaves the IP exactly as the specification states it.
+
+| Parameter of cal_search | Value | Meaning |
+|---|---|---|
+| TRACK_GAP | 2 | fewest clocks with the probe off between decisions |
+| TRACK_THRESHOLD | 4 | net count of one test that steps the code |
+
 | Block | File | Ports |
 |---|---|---|
 | cgm_ref | cells/cgm_ref.spice | vdd vss iref |
