@@ -174,7 +174,7 @@ irep beside iout6 and iout7
    In the drawn core irep runs beside iout6 (18.6 fF) and iout7 (7.5 fF). Before the tracking mode irep was quiet, but the - probe now switches a unit onto it at every - test. In track_quiet at tt on the extracted core, iout6 showed a 0.49% spike at probe_down's edge, 0.105% after the low-pass, against 0.004% on the schematic. irep's bank tracks now run last in each row between two vdd tracks, and a vdd metal 3 vertical separates it from iout7, which leaves 0.53 fF from irep to every output. The same bench then read 0.0186% at tt without ripple and 0.0355% at ff_hot with it (signoff sim of track_quiet on the extracted core, commit 77a9aa7), most of it a step common to all eight outputs when the - probe turns off.
 
 Dip at the binary carries at ss_cold
-   On the extracted core, track_step read 0.87 LSB beyond the final value on the step from 32 to 31 at ss_cold, 0.66 LSB from 48 to 47, and 1.18 LSB the wrong way from 31 to 32 (CI run of commit 9ae3600), against 0.012 LSB at tt and at most 0.042 LSB at ss_cold on the schematic. The cause is not yet traced. The likely one is the carry itself: the bits that turn off stop at once, while the bits that turn on must first move their drain nodes from the off side's level near vdd to isum's, so the sum dips for a few ns, and the extracted drain wiring lengthens the dip when slow and cold. The row stays on the pending list. The next attempt holds the off side's node at isum's level, or thermometer-codes the upper bits.
+   On the extracted core, track_step read 0.87 LSB beyond the final value on the step from 32 to 31 at ss_cold, 0.66 LSB from 48 to 47, and 1.18 LSB the wrong way from 31 to 32 (CI run of commit 9ae3600), against 0.20 LSB at tt and 0 at every corner on the schematic. A diagnostic run at ss_cold on the extracted core traced it. The parked drain nodes sit near isum (c5 at 0.604 V with isum at 0.598 V at code 31), but a bit that turns on moves its drain by its switch's drop (c5 to 0.514 V), and the charge of the node's 53 fF of extracted wiring is drawn by the unit sinks instead of from isum. isum then jumps by 3.7 to 5.3 mV within 2 ns and settles over about 100 ns, which the slice tail's filter does not remove. The row stays on the pending list. A smaller switch drop or less drain-node capacitance on the upper bits, or thermometer-coded upper bits, are the next attempts.
 
 Idle bench beyond its time-out
    With the tracking logic the synthesized search has 344 cells instead of 219, and the idle bench takes about 24 minutes alone at tt instead of 12. With the three configurations side by side on every core it did not finish within signoff's 30 minutes. The bench now has a longer time-out, and CI runs the whole circuit on five cores beside the other two configurations on three, so that the idle bench keeps a core of its own.

@@ -67,9 +67,9 @@ All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit 
 | slice_bw | at least 600 MHz | 956 MHz (ss_cold) | extracted core |
 | slice_bw_stretch | at least 900 MHz | 956 MHz (ss_cold) | extracted core |
 | ripple, 10 mV at 1 MHz | at most 0.2% | 0.146% (ss_cold) | extracted core |
-| supply_current after ready, tt | at most 400 uA | 282 uA | extracted core, logic on transistors |
+| supply_current after ready, tt | at most 400 uA | 289 uA | extracted core, logic on transistors |
 | current_match, 30 mismatch samples at tt | at most 2% | 0.96% | extracted core |
-| core_match, the core alone, 30 samples at tt | at most 2% | 0.96% | extracted core |
+| core_match, the core alone, 30 samples at tt | at most 2% | 0.76% | extracted core |
 | tail_margin (project row) | at least 50 mV | 108 mV (ss_cold) | extracted core |
 | bank_margin (project row) | at least 50 mV | 73 mV (ss_cold) | extracted core |
 | step_settle_one, one-code step after two clocks (project row) | at most 0.1 LSB | 0.047 LSB (ss_cold) | extracted core |
@@ -88,7 +88,23 @@ All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit 
 | flow_hold_slack, slow and fast with 5% derate | at least 0 ns | 0.0997 ns (fast) | routed search |
 | flow_violations, routing and antenna | 0 | 0 | routed search |
 
-The core is 19,396 um2, with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match, and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault, the model fault (one divider unit drawn 127 um long instead of 172 um, which takes cal_yield to 0 to 0.3%) and the logic fault (the fine walk's direction swapped, 18 failed checks) are caught too.
+The core is 20,018 um2, with no violation in signoff's DRC check and an LVS match (216 devices and 22 ports), and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault, the model fault (one divider unit drawn 127 um long instead of 172 um, which takes cal_yield to 0 to 0.3%) and the two logic faults (the fine walk's direction swapped, and the tracking threshold at one, which failed 71 checks in a run on a patched copy) are caught too.
+
+The tracking mode's rows are the project's own. They come from the same run, on the extracted core with the search as RTL through d_cosim (the idle bench with the search synthesized on the kit's transistors).
+
+| Tracking row | Limit | Figure | Source |
+|---|---|---|---|
+| track_quiet_moves, code moves on a steady supply, with and without 10 mV of 1 MHz ripple, 18 decisions | 0 | 0 | extracted core |
+| track_quiet_pct, largest filtered change of a distributed current | at most 0.05% | 0.036% (ff_hot, with ripple) | extracted core |
+| track_error, replica error with the probe off during a 70 mV ramp at 2 mV/us, up and down | at most 20 mV | {ramp_error} | extracted core |
+| track_code, tracked code less a foreground search's code at the final supply | at most 1 LSB | {ramp_code} | extracted core |
+| track_step, excursion beyond the final value at the carries 15/16, 31/32, 47/48 | at most 0.5 LSB | 0.87 LSB (ss_cold, not met), 0.20 LSB (tt) | extracted core |
+| track_idle, supply current with track high, tt | at most 400 uA | 294 uA | extracted core, logic on transistors |
+| track_overlap, band overlap at the carries, 30 mismatch samples at tt | at least 0.2 LSB | 0.76 LSB (worst sample) | extracted core |
+| crossing_track_error at ff_hot_lowv (up) and ff_cold (down) | at most 20 mV | 8.93 mV (ff_cold), 2.45 mV (ff_hot_lowv) | extracted core |
+| crossing_track_code at ff_hot_lowv and ff_cold | at most 1 LSB | 1 (ff_cold), 0 (ff_hot_lowv) | extracted core |
+
+track_step is not met at ss_cold and stands on the pending list with its cause. The tracked code ends one code from the foreground search's code at every corner of the ramps, which is the band's own width: the tracker steps only when the crossing has passed the next code, while the search rounds to the nearest code. With ripple, the code did not move in 18 decisions at any corner. The largest filtered change of a distributed current comes from a step common to all eight outputs when the - probe turns off.
 
 The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot), fast at -40 C and 1.98 V (ff_cold), slow at -40 C with low resistors (ss_cold_rlow), fast at 105 C and 1.62 V (ff_hot_lowv), and fast at 105 C with high resistors (ff_hot_rhigh). signoff/crossings.toml holds the project's rows there, and the same run gave the figures below, the comparator's from its schematic and the rest on the extracted core.
 
@@ -96,11 +112,11 @@ The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot
 |---|---|---|
 | comparator offset, decision, hysteresis | 5 mV, 10 ns, 1 mV | -0.49 mV (ff_hot_rhigh), 1.48 ns (ss_hot), 0.29 mV (ss_hot) |
 | tail margin | at least 50 mV | 78.9 mV (ss_hot) |
-| tail margin, 30 samples at ss_cold_rlow | at least 50 mV | 81.6 mV |
+| tail margin, 30 samples at ss_cold_rlow | at least 50 mV | 81.8 mV |
 | bank margin | at least 50 mV | 68.9 mV (ss_cold_rlow) |
 | calibrated code | 2 to 61 | 12 to 42 |
-| calibrated code, 30 samples at ff_hot_lowv and ff_cold | 2 to 61 | 10 to 52 |
-| start-up, ramps of 1 and 100 us | at most 2% | 0.0033% (ss_hot, 1 us) |
+| calibrated code, 30 samples at ff_hot_lowv and ff_cold | 2 to 61 | 10 to 50 |
+| start-up, ramps of 1 and 100 us | at most 2% | 0.0062% (ss_hot, 1 us) |
 
 ## Building and checking
 
