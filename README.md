@@ -52,7 +52,7 @@ The calibration yield comes from a real-number model of the analog blocks (model
 
 ## Results
 
-All figures come from one run of .ci/run on a clean clone on 2026-12-25 (commit 243873f, 22 minutes on 8 cores), which ran `signoff run` on the three configurations. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
+The figures come from runs of .ci/run on a clean clone, which runs `signoff run` on the three configurations. The tracking rows, the crossings, core_match, supply_current and the core's area come from the run of commit 9b776ac on 2026-12-26, on the core as redrawn for the tracking mode. The other rows of the table below come from the run of commit 243873f on 2026-12-25 (22 minutes on 8 cores), on the core before that redraw, and the run of 9b776ac passed every one of them again; its figures are in build/signoff/skycalbias/spec/table.md of any CI run. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -96,8 +96,8 @@ The tracking mode's rows are the project's own. They come from the same run, on 
 |---|---|---|---|
 | track_quiet_moves, code moves on a steady supply, with and without 10 mV of 1 MHz ripple, 18 decisions | 0 | 0 | extracted core |
 | track_quiet_pct, largest filtered change of a distributed current | at most 0.05% | 0.036% (ff_hot, with ripple) | extracted core |
-| track_error, replica error with the probe off during a 70 mV ramp at 2 mV/us, up and down | at most 20 mV | {ramp_error} | extracted core |
-| track_code, tracked code less a foreground search's code at the final supply | at most 1 LSB | {ramp_code} | extracted core |
+| track_error, replica error with the probe off during a 70 mV ramp at 2 mV/us, up and down | at most 20 mV | 12.65 mV (ff_hot, down), 9.74 mV (tt, up) | extracted core |
+| track_code, tracked code less a foreground search's code at the final supply | at most 1 LSB | 1 at every corner and direction | extracted core |
 | track_step, excursion beyond the final value at the carries 15/16, 31/32, 47/48 | at most 0.5 LSB | 0.87 LSB (ss_cold, not met), 0.20 LSB (tt) | extracted core |
 | track_idle, supply current with track high, tt | at most 400 uA | 294 uA | extracted core, logic on transistors |
 | track_overlap, band overlap at the carries, 30 mismatch samples at tt | at least 0.2 LSB | 0.76 LSB (worst sample) | extracted core |
