@@ -193,6 +193,8 @@ With the core extracted, the calibrated bench takes 34 s and the top bench about
 
 With the model, the logic and the flow added, a run of .ci/run on a clean clone (2026-12-25, commit 0299c2f, 8 cores, nothing else running) took 23 minutes 1 second: the crossings configuration 435 s of spec runs, and the whole circuit 763 s of spec runs, led by the idle bench (12 minutes), and 151 s of faults. The next run, on commit 243873f, took 21 minutes 39 seconds (395 s, 740 s and 134 s). Alone with ``signoff sim`` at one corner, the model bench took 58 to 100 s, the agreement bench 58 to 96 s, the logic bench 30 s (most of it the Verilator build), the reset test under a second and the flow 78 s.
 
+With the tracking mode, a run of .ci/run on a clean clone (2026-12-26, commit 9b776ac, 8 cores, one helper's idle simulation sharing them for the first six minutes) took 45 minutes 18 seconds and ended green: the whole circuit on five cores, 2459 s of spec runs and OPEN only on track_step, beside the crossings and the core on three (both PASS). Its rows ran in row order, so the ramps started last, 30 minutes in. The tracking rows are now included first, which starts the idle, ramp and quiet decks at once; that order was not timed by a full run in this session.
+
 Open items
 ----------
 
