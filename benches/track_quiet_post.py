@@ -4,11 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.tracking import quiet_figures
+from measure.tracking import TAIL_BANDWIDTH, quiet_figures
 from measure.waveform import read_table
-
-# the gain slice's tail node follows its bias current with this bandwidth (.ac at tt; 84 to 89 mhz over the corners)
-TAIL_BANDWIDTH = 87e6
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 figures = quiet_figures(read_table(folder / "track_quiet.txt"), TAIL_BANDWIDTH)

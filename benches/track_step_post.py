@@ -5,15 +5,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.track_step import low_pass, step_excursions
+from measure.tracking import TAIL_BANDWIDTH
 from measure.waveform import MeasureError, read_table
 
 # the measured steps of track_step.sp: start in s, codes before and after
 STEPS = [(300e-9, 15, 16), (700e-9, 16, 15), (1700e-9, 31, 32), (2100e-9, 32, 31), (3100e-9, 47, 48), (3500e-9, 48, 47)]
 HOLD = 400e-9
-
-# the gain slice's tail node falls 3 db at 87 mhz at tt, 89 mhz at ss_cold and 84 mhz at ff_hot
-# (.ac of an ideal current into one slice's bias input, next slice as its load); the widest is taken
-TAIL_BANDWIDTH = 89e6
 
 CURRENTS = [f"i(vmeter{index})" for index in range(8)] + ["replica"]
 

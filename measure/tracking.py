@@ -1,7 +1,12 @@
 import bisect
 import math
 
+from .track_step import low_pass
 from .waveform import MeasureError, crossings, value_at
+
+# the gain slice's tail node falls 3 db at 87 mhz at tt, 89 mhz at ss_cold and 84 mhz at ff_hot;
+# the widest passes the most of a switching spike
+TAIL_BANDWIDTH = 89e6
 
 CODE_BITS = [f"v(code{bit})" for bit in range(6)]
 
@@ -20,16 +25,6 @@ def average(time, values, start, stop):
     points.append((stop, value_at(time, values, stop)))
     area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
     return area / (stop - start)
-
-
-def low_pass(time, values, bandwidth):
-    """First-order low-pass at bandwidth (Hz), exact for an input held over each time step."""
-    tau = 1 / (2 * math.pi * bandwidth)
-    output = [values[0]]
-    for index in range(1, len(time)):
-        share = 1 - math.exp(-(time[index] - time[index - 1]) / tau)
-        output.append(output[-1] + (values[index] - output[-1]) * share)
-    return output
 
 
 def edge(table, name, level, number, start=0.0):
