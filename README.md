@@ -95,7 +95,7 @@ The tracking mode's rows are the project's own. They come from the same run, on 
 | Tracking row | Limit | Figure | Source |
 |---|---|---|---|
 | track_quiet_moves, code moves on a steady supply, with and without 10 mV of 1 MHz ripple, 18 decisions | 0 | 0 | extracted core |
-| track_quiet_pct, largest filtered change of a distributed current | at most 0.05% | 0.037% (ff_hot, with ripple; the run's waveform read again with the 89 MHz filter of commit after 1ebec12) | extracted core |
+| track_quiet_pct, largest filtered change of a distributed current | at most 0.05% | 0.037% (ff_hot, with ripple; the run's waveform read again with the 89 MHz filter of a499803) | extracted core |
 | track_error, replica error with the probe off during a 70 mV ramp at 2 mV/us, up and down | at most 20 mV | 12.65 mV (ff_hot, down), 9.74 mV (tt, up) | extracted core |
 | track_code, tracked code less a foreground search's code at the final supply | at most 1 LSB | 1 at every corner and direction | extracted core |
 | track_step, excursion beyond the final value at the carries 15/16, 31/32, 47/48 | at most 0.5 LSB | 0.87 LSB (ss_cold, not met), 0.20 LSB (tt) | extracted core |
