@@ -45,6 +45,8 @@ xslice7 vdd 0 iout7 common common out7p out7n gain_slice
 * the kit's flip-flops can resolve to the wrong state at the default tolerance, which once sent the
 * synthesized search from code 24 to 40, so these runs tighten it
 option reltol=1e-4
+* klu halves the run time of this gate-level deck; it breaks .noise, which this deck does not run
+option klu
 tran 1n 9.4u
 
 let supply = v(vdd)

@@ -127,23 +127,31 @@ xpd cd iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 
 
 * steering pairs
 xs0 isum b0 c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15: triode drop under 0.1 v at the msb current
-xr0 vdd b0n c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
+xr0 dump0 b0n c0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xs1 isum b1 c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
-xr1 vdd b1n c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
+xr1 dump1 b1n c1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xs2 isum b2 c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
-xr2 vdd b2n c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
+xr2 dump2 b2n c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xs3 isum b3 c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
-xr3 vdd b3n c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
+xr3 dump3 b3n c3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xs4 isum b4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
-xr4 vdd b4n c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
+xr4 dump4 b4n c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xs5 isum b5 c5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
-xr5 vdd b5n c5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
+xr5 dump5 b5n c5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xsh isum half ch vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xrh vdd halfn ch vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xsu probe_load probe_up cu vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xru vdd probe_upn cu vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xsd irep probe_down cd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
 xrd vdd probe_downn cd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xs0
+
+* dump diodes
+xd0 dump0 dump0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/2.5 a unit, the bank master's density: a parked drain sits near isum, so turning the bit on draws no charge from isum
+xd1 dump1 dump1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xd0
+xd2 dump2 dump2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as xd0
+xd3 dump3 dump3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=2.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as xd0
+xd4 dump4 dump4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=2.5 nf=1 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ as xd0
+xd5 dump5 dump5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2.23 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 um is the switch row's height, so the length is cut to keep the density
 
 * complements
 xip0 b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small inverter, drives one switch gate

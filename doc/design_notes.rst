@@ -174,10 +174,14 @@ irep beside iout6 and iout7
    In the drawn core irep runs beside iout6 (18.6 fF) and iout7 (7.5 fF). Before the tracking mode irep was quiet, but the - probe now switches a unit onto it at every - test. In track_quiet at tt on the extracted core, iout6 showed a 0.49% spike at probe_down's edge, 0.105% after the low-pass, against 0.004% on the schematic. irep's bank tracks now run last in each row between two vdd tracks, and a vdd metal 3 vertical separates it from iout7, which leaves 0.53 fF from irep to every output. The same bench then read 0.0186% at tt without ripple and 0.0355% at ff_hot with it (signoff sim of track_quiet on the extracted core, commit 77a9aa7), most of it a step common to all eight outputs when the - probe turns off.
 
 Dip at the binary carries at ss_cold
-   On the extracted core, track_step read 0.87 LSB beyond the final value on the step from 32 to 31 at ss_cold, 0.66 LSB from 48 to 47, and 1.18 LSB the wrong way from 31 to 32 (CI run of commit 9ae3600), against 0.20 LSB at tt and 0 at every corner on the schematic. A diagnostic run at ss_cold on the extracted core traced it. The parked drain nodes sit near isum (c5 at 0.604 V with isum at 0.598 V at code 31), but a bit that turns on moves its drain by its switch's drop (c5 to 0.514 V), and the charge of the node's 53 fF of extracted wiring is drawn by the unit sinks instead of from isum. isum then jumps by 3.7 to 5.3 mV within 2 ns and settles over about 100 ns, which the slice tail's filter does not remove. The row stays on the pending list. A smaller switch drop or less drain-node capacitance on the upper bits, or thermometer-coded upper bits, are the next attempts.
+   On the extracted core, track_step read 0.87 LSB beyond the final value on the step from 32 to 31 at ss_cold, 0.66 LSB from 48 to 47, and 1.18 LSB the wrong way from 31 to 32 (CI run of commit 9ae3600), against 0.20 LSB at tt and 0 at every corner on the schematic. A diagnostic run at ss_cold on the extracted core traced it. A parked bit's drain node sits at vdd less its switch's gate-source voltage (c5 at 0.604 V at code 31), while an on bit's switch is in triode below isum (c5 at 0.514 V at code 32, isum 0.595 V). A bit that turns on therefore moves its drain node down by 90 to 185 mV, and the charge of the node's extracted wiring (53 fF for bit 5) is drawn by the unit sinks instead of from isum. isum then jumps by 3.7 to 5.3 mV within 2 ns and settles over about 100 ns, which the slice tail's filter does not remove.
+
+   The first attempt was the design as landed. A smaller switch drop cannot close the gap: the on switch leaves triode only when its threshold exceeds the bank master's source-gate voltage (1.02 V at ss_cold), whatever its size, and steering switches of 1 um length sized to each bit's current left a swing of 120 mV at ss_cold in an operating-point run on the extraction. Switches beside each unit, the review's suggestion, keep that swing and sum about the same node capacitance over a bit's units. The second attempt, which met the row, parks each bit in a PMOS diode of its own (xd0 to xd5) at the bank master's density, 0.42/2.5 a unit, so a parked drain node sits at isum's voltage and hardly moves when its bit turns on (c5 from 0.520 to 0.514 V, c0 from 0.601 to 0.594 V at ss_cold on the extraction). The half cell and the probes still park on vdd. The diodes sit in the switch block's pfet row beside each bit's inverter, and the area did not change. track_step then read 0.0007 LSB at ss_cold, 0.0004 at tt and 0.0003 at ff_hot, and at most 0.0009 LSB at the five crossings (signoff sim of track_step on the extracted core, 2026-12-26); step_settle read 0.033 LSB for one code and 0.21 LSB for eight at worst.
+
+   The wrong-way figure, which no row holds, fell from 1.18 to 0.45 LSB at ss_cold and reads 0.51 LSB at ss_cold_rlow, on the step from 31 to 32. Its cause was not traced by a run. The likely one is the order of the edges: the bits that turn off leave isum at once, while bit 5's current reaches isum only as its parked switch turns off behind the complement inverter.
 
 Idle bench beyond its time-out
-   With the tracking logic the synthesized search has 344 cells instead of 219, and the idle bench takes about 24 minutes alone at tt instead of 12. With the three configurations side by side on every core it did not finish within signoff's 30 minutes. The bench now has a longer time-out, and CI runs the whole circuit on five cores beside the other two configurations on three, so that the idle bench keeps a core of its own.
+   With the tracking logic the synthesized search has 344 cells instead of 219, and the idle bench takes about 24 minutes alone at tt instead of 12. With the three configurations side by side on every core it did not finish within signoff's 30 minutes. The bench now has a longer time-out, and CI runs the whole circuit beside the other two configurations, so that the idle bench never waits for a core. With ``option klu`` in the deck (it runs no .noise, which KLU breaks) the same bench took 13 minutes 56 seconds at tt, with up to seven other simulations sharing the eight cores, and gave the same figures to the last digit, 288.79 uA with track low and 293.87 uA with it high (signoff sim of idle, 2026-12-26). The top_gates deck outside CI takes KLU too, and was not run with it.
 
 Supply wiring of the drawn core
 -------------------------------

@@ -258,3 +258,33 @@ The plan of the tracking mode was worked through before it was built, with a Pyt
      - minor
      - The step rows are read in LSB of the step at that code.
      - track_step
+
+Review of the tracking mode as built
+------------------------------------
+
+The landed tracking mode was run on a clean clone and in whole-circuit runs on the extracted core, in odd modes, at the crossings and under mismatch. Every run held its code on a steady supply, retracked in one step after a supply change, and kept the probe off and the code held while track was low. The cases below are what those runs found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - On the extracted core a bit that turns on moves its drain node by 90 to 185 mV at ss_cold, and the node's wiring charge (53 fF for bit 5) is drawn from the unit sinks instead of isum, so track_step read 0.87 LSB beyond the final value and 1.18 LSB the wrong way.
+     - serious
+     - Each bit parks in a PMOS diode of its own at the bank master's density, so a parked drain node sits at isum's voltage and moves by 6 to 7 mV when its bit turns on. The review's switches beside each unit were not drawn: the swing is set by the master's source-gate voltage against the switch's threshold, not by the switch or its node, and the node capacitance summed over a bit's units stays about the same (design notes, tracking mode).
+     - track_step at every corner on the extracted core; the crossings run once by hand
+   * - H2
+     - CI took 41 minutes against an aim of 30, set by the idle bench's gate-level deck on ngspice's default solver.
+     - serious
+     - The idle and top_gates decks use KLU, which gave the same figures in about half the time; neither runs .noise. track_overlap on the blocks it reads, and lanes balanced to end together, are left for the work that draws the other blocks.
+     - the CI run's own time (README)
+   * - H3
+     - The band of one LSB either side leaves the tracked code one code from a fresh search, and the held error up to about one LSB plus offsets.
+     - minor
+     - None. It is the price of no limit cycle (T1); a narrower band would need a smaller carry error first.
+     - track_code and track_error at every corner

@@ -9,7 +9,9 @@ array set size {
     bias_feed   {12 2.5 1}
     bias_sink   {10 2 1}
     bias_diode  {7 2.5 1}
+    dump_unit   {0.42 2.5 1}
 }
+set dump_widest 12
 array set count {
     dac_master 9  dac_base 27  dac_half 2  dac_probe 2
     bank_master 2  bank_output 4  bank_replica 2
@@ -460,7 +462,7 @@ set row_a [expr {$bus_top + 0.6}]
 set row_b [row_top $row_a [list $switch_w] 0.39]
 set row_c [row_top $row_b [list $switch_w] 0.39]
 set row_d [expr {[row_top $row_c [list $inverter_nw $bias_sw] 0.39] + 0.5}]
-set block_top [row_top $row_d [list $inverter_pw $bias_pw $bias_dw] 0.435]
+set block_top [row_top $row_d [list $inverter_pw $bias_pw $bias_dw $dump_widest] 0.435]
 
 foreach band [list $row_a $row_b $row_c $row_d] {
     if {$band == $row_c} {
@@ -472,6 +474,19 @@ foreach band [list $row_a $row_b $row_c $row_d] {
     }
 }
 rect nwell [expr {$block_x0 - 0.7}] [expr {$row_d - 0.2}] [expr {$block_x1 + 0.7}] [expr {$block_top + 0.1}]
+
+# dump diode of one bit at the unit's density, its length cut where the width
+# would pass the row's height
+proc dump_size {bit} {
+    lassign $::size(dump_unit) unit_w unit_l
+    set w [expr {$unit_w * (1 << $bit)}]
+    set l $unit_l
+    if {$w > $::dump_widest} {
+        set l [expr {round(100.0 * $unit_l * $::dump_widest / $w) / 100.0}]
+        set w $::dump_widest
+    }
+    return [list $w $l]
+}
 
 # device whose strips bottom out 0.735 above the band
 proc row_device {model w l x band args} {
@@ -540,9 +555,18 @@ foreach cell $cells {
     }
     set pa [to_track $to_isum pad $b_x]
 
+    # a bit parks in a dump diode of its own at the right of its column, the
+    # half cell and the probes on the vdd rail
     set to_vdd [row_device sky130_fd_pr__nfet_01v8 $switch_w $switch_l $x $row_b]
-    strip_to $to_vdd left [expr {$row_b + 0.2}]
-    set yb [to_track $to_vdd right $c_x]
+    set bit [string range $steered 1 end]
+    if {[string is digit -strict $bit]} {
+        set d_x [expr {$left_edge + 0.55 + 4 * $track_pitch}]
+        set yr [to_track $to_vdd left $d_x 0.25]
+        set yb [to_track $to_vdd right $c_x -0.25]
+    } else {
+        strip_to $to_vdd left [expr {$row_b + 0.2}]
+        set yb [to_track $to_vdd right $c_x]
+    }
     set pb [to_track $to_vdd pad $bn_x]
 
     set inverter_n [row_device sky130_fd_pr__nfet_01v8 $inverter_nw $inverter_nl $x $row_c]
@@ -554,6 +578,15 @@ foreach cell $cells {
     strip_to $inverter_p right [expr {$row_d + 0.2}]
     set yd [to_track $inverter_p left $bn_x]
     to_track $inverter_p pad $b_x
+
+    if {[string is digit -strict $bit]} {
+        lassign [dump_size $bit] dump_w dump_l
+        set dump_x [expr {$d_x + 0.8 + $dump_l / 2.0}]
+        set dump [row_device sky130_fd_pr__pfet_01v8_lvt $dump_w $dump_l $dump_x $row_d]
+        strip_to $dump right [expr {$row_d + 0.2}]
+        diode $dump left
+        track $d_x $yr [to_track $dump left $d_x]
+    }
 
     track $c_x $bus_y($steered) $yb
     via2 $c_x $bus_y($steered) h v

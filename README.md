@@ -20,7 +20,7 @@ skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loade
 
 The reference runs in weak inversion, so its current is n UT ln K / R with R built from the same res_high_po unit as the load RL. The target current vdd / (12 RL) and the untrimmed current then share 1/R, and their ratio moves only with supply and temperature, which the 6-bit DAC covers with codes 12 to 42 over every corner and crossing (10 to 52 under mismatch).
 
-The trim DAC and the mirror bank form one drawn cell, bias_core, laid out by layout/bias_core.tcl from the kit's device generators. Both unit arrays are common-centroid inside a ring of dummies. The bank's master carries 50 uA in two units and feeds eight outputs of four units and a replica feed of two, so every output and the replica draw from the same array, and each output's units see the same supply plate. The benches of the whole circuit simulate the core's extraction, which carries wiring capacitance but no wiring resistance.
+The trim DAC and the mirror bank form one drawn cell, bias_core, laid out by layout/bias_core.tcl from the kit's device generators. Both unit arrays are common-centroid inside a ring of dummies. The bank's master carries 50 uA in two units and feeds eight outputs of four units and a replica feed of two, so every output and the replica draw from the same array, and each output's units see the same supply plate. A bit that is off parks its current in a PMOS diode of its own at the bank master's density, so its drain node sits at isum's voltage whether the bit is on or off, and a one-code step draws no charge from isum. The benches of the whole circuit simulate the core's extraction, which carries wiring capacitance but no wiring resistance.
 
 ![bias_core layout](layout/bias_core.png)
 
