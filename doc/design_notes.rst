@@ -197,7 +197,9 @@ With the core extracted, the calibrated bench takes 34 s and the top bench about
 
 With the model, the logic and the flow added, a run of .ci/run on a clean clone (2026-12-25, commit 0299c2f, 8 cores, nothing else running) took 23 minutes 1 second: the crossings configuration 435 s of spec runs, and the whole circuit 763 s of spec runs, led by the idle bench (12 minutes), and 151 s of faults. The next run, on commit 243873f, took 21 minutes 39 seconds (395 s, 740 s and 134 s). Alone with ``signoff sim`` at one corner, the model bench took 58 to 100 s, the agreement bench 58 to 96 s, the logic bench 30 s (most of it the Verilator build), the reset test under a second and the flow 78 s.
 
-With the tracking mode, a run of .ci/run on a clean clone (2026-12-26, commit 9b776ac, 8 cores, one helper's idle simulation sharing them for the first six minutes) took 45 minutes 18 seconds and ended green: the whole circuit on five cores, 2459 s of spec runs and OPEN only on track_step, beside the crossings and the core on three (both PASS). Its rows ran in row order, so the ramps started last, 30 minutes in. The tracking rows are now included first, which starts the idle, ramp and quiet decks at once; that order was not timed by a full run in this session.
+With the tracking mode, a run of .ci/run on a clean clone (2026-12-26, commit 9b776ac, 8 cores, one helper's idle simulation sharing them for the first six minutes) took 45 minutes 18 seconds and ended green: the whole circuit on five cores, 2459 s of spec runs and OPEN only on track_step, beside the crossings and the core on three (both PASS). Its rows ran in row order, so the ramps started last, 30 minutes in. The tracking rows were then included first, which did not start the tracking decks first (see below).
+
+With the dump diodes, KLU in the idle deck, and the whole circuit on six cores beside the crossings and the core on three, a run of .ci/run on a clean clone (2026-12-26, commit 49386f5, 8 cores, nothing else running) took 38 minutes 29 seconds and ended with SIGNOFF PASS on all three configurations. The whole-circuit lane took 2296 s (2008 s of spec runs and 287 s of faults), and the crossings and the core 1847 s (1795 s and 52 s). Read from the run folders' file times, the whole circuit's spec runs spent about 3300 s of one core on track_overlap (30 samples of about 110 s), 3030 s on track_ramp (six runs), 1290 s on bank_match, 1100 s on track_quiet, 970 s on the idle bench and 460 s on top, and the crossings 3860 s on their 90 mismatch samples of the calibrated deck. signoff did not start the decks in row order: the idle bench started 83 s in, the ramps 549 s in and track_overlap 1332 s in. The run is bound by core time, about 17,000 s of spec runs on 8 cores, so reaching the specification's 30 minutes needs less simulation rather than another split of the cores. A trial of track_overlap with only the blocks that set vrep (no comparator and no kit buffers) took 102 s a sample against 104 s, and one with KLU 92 s, so neither was kept.
 
 Open items
 ----------

@@ -277,11 +277,11 @@ The landed tracking mode was run on a clean clone and in whole-circuit runs on t
      - On the extracted core a bit that turns on moves its drain node by 90 to 185 mV at ss_cold, and the node's wiring charge (53 fF for bit 5) is drawn from the unit sinks instead of isum, so track_step read 0.87 LSB beyond the final value and 1.18 LSB the wrong way.
      - serious
      - Each bit parks in a PMOS diode of its own at the bank master's density, so a parked drain node sits at isum's voltage and moves by 6 to 7 mV when its bit turns on. The review's switches beside each unit were not drawn: the swing is set by the master's source-gate voltage against the switch's threshold, not by the switch or its node, and the node capacitance summed over a bit's units stays about the same (design notes, tracking mode).
-     - track_step at every corner on the extracted core; the crossings run once by hand
+     - track_step at every corner on the extracted core; the five crossings in one run outside CI
    * - H2
      - CI took 41 minutes against an aim of 30, set by the idle bench's gate-level deck on ngspice's default solver.
      - serious
-     - The idle and top_gates decks use KLU, which gave the same figures in about half the time; neither runs .noise. track_overlap on the blocks it reads, and lanes balanced to end together, are left for the work that draws the other blocks.
+     - The idle and top_gates decks use KLU, which gave the same idle figures in 14 minutes at tt; neither runs .noise. The whole circuit runs on six cores beside the crossings and the core on three. track_overlap on the blocks it reads took 102 s a sample against 104 s, so it was not kept. CI took 38 minutes 29 seconds, bound by about 17,000 s of simulation; the 30 minutes that the specification aims at are not reached.
      - the CI run's own time (README)
    * - H3
      - The band of one LSB either side leaves the tracked code one code from a fresh search, and the held error up to about one LSB plus offsets.

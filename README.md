@@ -52,7 +52,7 @@ The calibration yield comes from a real-number model of the analog blocks (model
 
 ## Results
 
-The figures come from runs of .ci/run on a clean clone, which runs `signoff run` on the three configurations. The tracking rows, the crossings, core_match, supply_current and the core's area come from the run of commit 9b776ac on 2026-12-26, on the core as redrawn for the tracking mode. The other rows of the table below come from the run of commit 243873f on 2026-12-25 (22 minutes on 8 cores), on the core before that redraw, and the run of 9b776ac passed every one of them again; its figures are in build/signoff/skycalbias/spec/table.md of any CI run. The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
+Every figure below comes from one run of .ci/run on a clean clone of commit 49386f5 on 2026-12-26, which took 38 minutes 29 seconds on 8 cores and ended with SIGNOFF PASS on all three configurations (build/signoff/NAME/spec/table.md of a CI run holds each configuration's table). The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -61,20 +61,20 @@ The figures come from runs of .ci/run on a clean clone, which runs `signoff run`
 | cm_error_stretch, at tt | at most 10 mV | 1.15 mV | extracted core |
 | trim_range, final code | 2 to 61 | 20 to 32 | extracted core |
 | ready_time, from rst_n and restart | at most 4 us | 2.46 us (ff_hot) | extracted core |
-| startup, output current at code 0, 0.8 us after ramps of 1 and 100 us | at most 2% | 0.010% (ss_cold, 1 us) | extracted core |
+| startup, output current at code 0, 0.8 us after ramps of 1 and 100 us | at most 2% | 0.023% (ss_cold, 1 us) | extracted core |
 | slice_gain_typ | at least 10 dB | 15.6 dB | extracted core |
 | slice_gain, every corner | at least 6.5 dB | 14.4 dB (ff_hot) | extracted core |
 | slice_bw | at least 600 MHz | 956 MHz (ss_cold) | extracted core |
 | slice_bw_stretch | at least 900 MHz | 956 MHz (ss_cold) | extracted core |
-| ripple, 10 mV at 1 MHz | at most 0.2% | 0.146% (ss_cold) | extracted core |
+| ripple, 10 mV at 1 MHz | at most 0.2% | 0.113% (ss_cold) | extracted core |
 | supply_current after ready, tt | at most 400 uA | 289 uA | extracted core, logic on transistors |
-| current_match, 30 mismatch samples at tt | at most 2% | 0.96% | extracted core |
-| core_match, the core alone, 30 samples at tt | at most 2% | 0.76% | extracted core |
+| current_match, 30 mismatch samples at tt | at most 2% | 0.70% | extracted core |
+| core_match, the core alone, 30 samples at tt | at most 2% | 0.69% | extracted core |
 | tail_margin (project row) | at least 50 mV | 108 mV (ss_cold) | extracted core |
 | bank_margin (project row) | at least 50 mV | 73 mV (ss_cold) | extracted core |
-| step_settle_one, one-code step after two clocks (project row) | at most 0.1 LSB | 0.047 LSB (ss_cold) | extracted core |
-| step_settle_eight, eight-code step after two clocks (project row) | at most 1 LSB | 0.25 LSB (ss_cold) | extracted core |
-| slice_cm, 30 samples at tt (project row) | at most 30 mV | 23.9 mV | extracted core |
+| step_settle_one, one-code step after two clocks (project row) | at most 0.1 LSB | 0.033 LSB (ss_cold) | extracted core |
+| step_settle_eight, eight-code step after two clocks (project row) | at most 1 LSB | 0.21 LSB (tt) | extracted core |
+| slice_cm, 30 samples at tt (project row) | at most 30 mV | 16.0 mV | extracted core |
 | comparator_offset (project row) | within 5 mV | -0.44 mV (ff_hot) | schematic |
 | comparator_sigma, 30 samples at tt and ff_hot (project row) | at most 5 mV | 2.78 mV (ff_hot) | schematic |
 | comparator_hysteresis (project row) | within 1 mV | 0.20 mV (ss_cold) | schematic |
@@ -82,29 +82,29 @@ The figures come from runs of .ci/run on a clean clone, which runs `signoff run`
 | cal_yield, 1000 modelled calibrations within 45 mV | at least 99% | 100% at every corner (worst error 11.8 mV, tt) | model |
 | model_agreement, model code against transistor code | at most 1 LSB | 0 (codes 26, 32, 20) | model, extracted core |
 | logic_bench, failed checks | 0 | 0 (and one listed miss, see signoff/pending) | RTL around the model |
-| logic_checks | at least 100 | 326 | RTL around the model |
+| logic_checks | at least 100 | 896 | RTL around the model |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | RTL |
-| flow_setup_slack, slow and fast with 5% derate | at least 0 ns | 30.96 ns (slow) | routed search |
-| flow_hold_slack, slow and fast with 5% derate | at least 0 ns | 0.0997 ns (fast) | routed search |
+| flow_setup_slack, slow and fast with 5% derate | at least 0 ns | 30.4 ns (slow) | routed search |
+| flow_hold_slack, slow and fast with 5% derate | at least 0 ns | 0.095 ns (fast) | routed search |
 | flow_violations, routing and antenna | 0 | 0 | routed search |
 
-The core is 20,018 um2, with no violation in signoff's DRC check and an LVS match (216 devices and 22 ports), and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault, the model fault (one divider unit drawn 127 um long instead of 172 um, which takes cal_yield to 0 to 0.3%) and the two logic faults (the fine walk's direction swapped, and the tracking threshold at one, which failed 71 checks in a run on a patched copy) are caught too.
+The core is 20,018 um2, with no violation in signoff's DRC check and an LVS match (222 devices and 22 ports), and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault, the model fault (one divider unit drawn 127 um long instead of 172 um, which takes cal_yield to 0 to 0.3%) and the two logic faults (the fine walk's direction swapped, and the tracking threshold at one, which failed 71 checks in a run on a patched copy) are caught too.
 
 The tracking mode's rows are the project's own. They come from the same run, on the extracted core with the search as RTL through d_cosim (the idle bench with the search synthesized on the kit's transistors).
 
 | Tracking row | Limit | Figure | Source |
 |---|---|---|---|
 | track_quiet_moves, code moves on a steady supply, with and without 10 mV of 1 MHz ripple, 18 decisions | 0 | 0 | extracted core |
-| track_quiet_pct, largest filtered change of a distributed current | at most 0.05% | 0.037% (ff_hot, with ripple; the run's waveform read again with the 89 MHz filter of a499803) | extracted core |
-| track_error, replica error with the probe off during a 70 mV ramp at 2 mV/us, up and down | at most 20 mV | 12.65 mV (ff_hot, down), 9.74 mV (tt, up) | extracted core |
+| track_quiet_pct, largest filtered change of a distributed current | at most 0.05% | 0.039% (ff_hot, with ripple), 0.021% (tt) | extracted core |
+| track_error, replica error with the probe off during a 70 mV ramp at 2 mV/us, up and down | at most 20 mV | 12.65 mV (ff_hot, down), 9.33 to 10.96 mV in the other five runs | extracted core |
 | track_code, tracked code less a foreground search's code at the final supply | at most 1 LSB | 1 at every corner and direction | extracted core |
-| track_step, excursion beyond the final value at the carries 15/16, 31/32, 47/48 | at most 0.5 LSB | 0.87 LSB (ss_cold, not met), 0.20 LSB (tt) | extracted core |
+| track_step, excursion beyond the final value at the carries 15/16, 31/32, 47/48 | at most 0.5 LSB | 0.0007 LSB (ss_cold), 0.0004 LSB (tt), 0.0003 LSB (ff_hot) | extracted core |
 | track_idle, supply current with track high, tt | at most 400 uA | 294 uA | extracted core, logic on transistors |
-| track_overlap, band overlap at the carries, 30 mismatch samples at tt | at least 0.2 LSB | 0.76 LSB (worst sample) | extracted core |
+| track_overlap, band overlap at the carries, 30 mismatch samples at tt | at least 0.2 LSB | 0.72 LSB (worst sample) | extracted core |
 | crossing_track_error at ff_hot_lowv (up) and ff_cold (down) | at most 20 mV | 8.93 mV (ff_cold), 2.45 mV (ff_hot_lowv) | extracted core |
 | crossing_track_code at ff_hot_lowv and ff_cold | at most 1 LSB | 1 (ff_cold), 0 (ff_hot_lowv) | extracted core |
 
-track_step is not met at ss_cold and stands on the pending list with its cause. The tracked code ends one code from the foreground search's code at every corner of the ramps, which is the band's own width: the tracker steps only when the crossing has passed the next code, while the search rounds to the nearest code. With ripple, the code did not move in 18 decisions at any corner. The largest filtered change of a distributed current comes from a step common to all eight outputs when the - probe turns off.
+The tracked code ends one code from the foreground search's code at every corner of the ramps, which is the band's own width: the tracker steps only when the crossing has passed the next code, while the search rounds to the nearest code. With ripple, the code did not move in 18 decisions at any corner. The largest filtered change of a distributed current comes from a step common to all eight outputs when the - probe turns off. A tracking step does not overshoot because each bit parks in a diode of its own at isum's voltage (the core's description above). The same bench also prints the largest move the wrong way at the start of a step, which no row holds: 0.45 LSB at ss_cold from 31 to 32 in the same run, against 1.18 LSB before the dump diodes.
 
 The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot), fast at -40 C and 1.98 V (ff_cold), slow at -40 C with low resistors (ss_cold_rlow), fast at 105 C and 1.62 V (ff_hot_lowv), and fast at 105 C with high resistors (ff_hot_rhigh). signoff/crossings.toml holds the project's rows there, and the same run gave the figures below, the comparator's from its schematic and the rest on the extracted core.
 
@@ -112,11 +112,13 @@ The crossings of the specification's ranges are slow at 105 C and 1.62 V (ss_hot
 |---|---|---|
 | comparator offset, decision, hysteresis | 5 mV, 10 ns, 1 mV | -0.49 mV (ff_hot_rhigh), 1.48 ns (ss_hot), 0.29 mV (ss_hot) |
 | tail margin | at least 50 mV | 78.9 mV (ss_hot) |
-| tail margin, 30 samples at ss_cold_rlow | at least 50 mV | 81.8 mV |
+| tail margin, 30 samples at ss_cold_rlow | at least 50 mV | 86.1 mV |
 | bank margin | at least 50 mV | 68.9 mV (ss_cold_rlow) |
 | calibrated code | 2 to 61 | 12 to 42 |
 | calibrated code, 30 samples at ff_hot_lowv and ff_cold | 2 to 61 | 10 to 50 |
-| start-up, ramps of 1 and 100 us | at most 2% | 0.0062% (ss_hot, 1 us) |
+| start-up, ramps of 1 and 100 us | at most 2% | 0.0071% (ss_hot, 1 us) |
+
+track_step has no row at the crossings. Run once outside CI at all five on the extracted core (signoff sim of track_step, 2026-12-26), it read at most 0.0009 LSB beyond the final value (ff_cold), and up to 0.51 LSB the wrong way (ss_cold_rlow).
 
 ## Building and checking
 
