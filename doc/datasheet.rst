@@ -8,7 +8,7 @@ A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which th
 .. figure:: ../layout/bias_core.png
    :width: 600
 
-   The drawn core (20,018 um2 in the CI run of commit 9b776ac), rendered from build/layout/bias_core.gds by layout/render.py.
+   The drawn core (20,018 um2 in the CI run of commit 49386f5), rendered from build/layout/bias_core.gds by layout/render.py.
 
 Pins
 ----
