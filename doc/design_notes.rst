@@ -201,6 +201,8 @@ With the tracking mode, a run of .ci/run on a clean clone (2026-12-26, commit 9b
 
 With the dump diodes, KLU in the idle deck, and the whole circuit on six cores beside the crossings and the core on three, a run of .ci/run on a clean clone (2026-12-26, commit 49386f5, 8 cores, nothing else running) took 38 minutes 29 seconds and ended with SIGNOFF PASS on all three configurations. The whole-circuit lane took 2296 s (2008 s of spec runs and 287 s of faults), and the crossings and the core 1847 s (1795 s and 52 s). Read from the run folders' file times, the whole circuit's spec runs spent about 3300 s of one core on track_overlap (30 samples of about 110 s), 3030 s on track_ramp (six runs), 1290 s on bank_match, 1100 s on track_quiet, 970 s on the idle bench and 460 s on top, and the crossings 3860 s on their 90 mismatch samples of the calibrated deck. signoff did not start the decks in row order: the idle bench started 83 s in, the ramps 549 s in and track_overlap 1332 s in. The run is bound by core time, about 17,000 s of spec runs on 8 cores, so reaching the specification's 30 minutes needs less simulation rather than another split of the cores. A trial of track_overlap with only the blocks that set vrep (no comparator and no kit buffers) took 102 s a sample against 104 s, and one with KLU 92 s, so neither was kept.
 
+A second clean-clone run, of commit ad0e71f (comments and docs changed since 49386f5), took 36 minutes 36 seconds with the same figures and SIGNOFF PASS on all three configurations: the whole-circuit lane 2186 s and the crossings and the core 1753 s. It ran without a copy of the locked files beside the clone, so its lock checks were not applicable.
+
 Open items
 ----------
 
