@@ -10,7 +10,7 @@ mkdir -p "$out"
 # the build from two minutes to half a minute and leaves the run at a few seconds
 if ! verilator --binary --timing -Wno-fatal --build-jobs 2 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
     --top-module logic_tb -Mdir "$out/obj" -o logic_tb \
-    model/parameters.sv model/random.sv -y model model/skycalbias_model.sv rtl/cal_search.sv benches/logic_tb.sv \
+    model/parameters.sv model/random.sv model/mismatch.sv -y model model/skycalbias_model.sv rtl/cal_search.sv benches/logic_tb.sv \
     >"$out/verilator.log" 2>&1; then
   tail -n 30 "$out/verilator.log"
   echo "the logic bench did not build" >&2

@@ -39,7 +39,8 @@ module logic_tb;
   );
 
   skycalbias_model analog (
-    .clk(clk), .vdd(vdd), .tau_start(tau_start), .code(code), .half(half), .strobe(strobe),
+    .clk(clk), .vdd(vdd), .temperature(27.0), .tau_start(tau_start), .code(code), .half(half),
+    .probe_up(probe_up), .probe_down(probe_down), .strobe(strobe),
     .comparator_offset(offset), .divider_offset(0.0), .noise(noise),
     .cmp(model_cmp), .i_sum(i_sum), .vrep(vrep), .vtap(vtap)
   );
@@ -51,7 +52,8 @@ module logic_tb;
 
   for (genvar index = 0; index < 64; index++) begin : bank
     skycalbias_model copy (
-      .clk(clk), .vdd(vdd), .tau_start(tau_start), .code(6'(index)), .half(1'b1), .strobe(1'b0),
+      .clk(clk), .vdd(vdd), .temperature(27.0), .tau_start(tau_start), .code(6'(index)), .half(1'b1),
+      .probe_up(1'b0), .probe_down(1'b0), .strobe(1'b0),
       .comparator_offset(0.0), .divider_offset(0.0), .noise(0.0),
       .cmp(), .i_sum(), .vrep(bank_vrep[index]), .vtap(bank_vtap[index])
     );

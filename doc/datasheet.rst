@@ -3,7 +3,7 @@ skycalbias datasheet
 
 skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loaded wideband gain stages of an optical-link receiver. It delivers eight cascoded PMOS currents of 100 uA, each mirrored 1:4 into a gain stage's 400 uA tail. After calibration the output common mode of a quarter-scale replica of one gain stage lies within 30 mV of two thirds of the supply, which keeps every cascoded tail in saturation at every corner.
 
-A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which the cascoded mirror bank copies to the eight outputs and to the replica. A StrongARM comparator tells the search logic (cal_search) whether the replica output lies above or below the tap of a two-thirds divider, and the search trims the code until it does. The trim DAC and the mirror bank are drawn as one common-centroid core (bias_core).
+A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which the cascoded mirror bank copies to the eight outputs and to the replica. A StrongARM comparator tells the search logic (cal_search) whether the replica output lies above or below the tap of a two-thirds divider, and the search trims the code until it does. With track high, the search then keeps the code at the crossing as supply and temperature drift, one code at a time. The trim DAC and the mirror bank are drawn as one common-centroid core (bias_core).
 
 .. figure:: ../layout/bias_core.png
    :width: 600
@@ -35,22 +35,50 @@ Pins
    * - restart
      - input
      - a rising edge reruns the search from its reset state
+   * - track
+     - input
+     - high, the code follows the crossing in steps of one code while ready is high (see Tracking mode), through a two-flop synchronizer
    * - iout0 to iout7
      - output
      - 100 uA each, sourced from vdd into the diode input of a gain stage's 1:4 tail mirror
    * - code[5:0]
      - output
-     - trim code, frozen while ready is high
+     - trim code, frozen while ready is high and track is low
    * - ready
      - output
-     - high once the search has ended and the outputs have settled
+     - high once the search has ended and the outputs have settled, and kept high while tracking
 
-The comparator strobe, its decision (cmp) and the half-LSB cell enable (half) pass between the search and the analog blocks and are not brought out.
+The comparator strobe, its decision (cmp), the half-LSB cell enable (half) and the two probe enables (probe_up, probe_down) pass between the search and the analog blocks and are not brought out.
 
 Operation
 ---------
 
 After rst_n is released, two synchronizer clocks and 20 settling clocks lead into the coarse phase, which tests codes 8, 16 and on to 56 until the replica output falls below the tap. The fine phase retests the lower edge of that bracket and then walks one code at a time, down or up, until the decision flips. Each test holds its code for two clocks and strobes the comparator on the third. The half-LSB cell is on during the tests and off once the code is held, which centres the quantization error. Ready rises two clocks after the half cell turns off, so the outputs have settled when it is asserted.
+
+Tracking mode
+-------------
+
+With track high, the search keeps the code at the crossing as supply and temperature drift after calibration. It acts only while ready is high, and ready stays high. Every 5 to 12 clocks the logic makes a background decision with the search's own timing. A probe turns on, the comparator is strobed on the third clock and the probe turns off, while the half cell stays off. The interval is drawn from an 8-bit LFSR that steps once a decision, 8.5 clocks on average, so that a supply ripple cannot lock to the decisions.
+
+The two tests alternate. The + test turns on probe_up, which sinks one DAC unit at the replica's output through its load only, and so asks whether the next code up would still read above the tap. The - test turns on probe_down, which takes one unit from the replica's feed, and asks whether the next code down would already read below. Both probe units sit in the DAC's common-centroid array and are steered to vdd when off, and no distributed current passes through them.
+
+Each test keeps a count, which rises when the test reads past its neighbouring code and falls, but not below zero, when it does not. When one count reaches TRACK_THRESHOLD, the code steps by one toward that neighbour and both counts clear. The code is clamped at 0 and 63. The code therefore holds while the crossing lies within one code of it, which leaves room for the step error of a binary carry under mismatch, and 10 mV of 1 MHz supply ripple does not move it. The distributed currents move only at a step, by one LSB.
+
+When track falls, the probe is off and the code held within three clocks. rst_n and restart clear the probes and the counts, and tracking resumes only after the next ready. With track tied low the IP behaves exactly as described under Operation, and the code does not change between ready and the next rst_n or restart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Parameter of cal_search
+     - Value
+     - Meaning
+   * - TRACK_GAP
+     - 2
+     - fewest clocks with the probe off between two decisions
+   * - TRACK_THRESHOLD
+     - 4
+     - net count of one test that steps the code
 
 Timing
 ------
@@ -80,11 +108,20 @@ Timing
    * - rst_n release or restart to ready, measured
      - at most 2.46 us
      - ready_time row
-   * - code after ready
+   * - code after ready, track low
      - frozen
      - until rst_n or the next restart
+   * - background decision interval, track high
+     - 5 to 12 clocks
+     - 8.5 clocks on average
+   * - decisions for one tracking step
+     - at least 7
+     - 8 between two steps the same way, about 68 clocks (3.4 us) on average
+   * - track fall to probe off and code held
+     - at most 3 clocks
+     -
 
-A search released partway up a slow supply ramp freezes a code for the supply at that moment and keeps it when the supply has risen. rst_n or restart must therefore follow a settled supply. The code is also held when temperature moves, so a large temperature change after calibration calls for a restart (see Temperature drift).
+A search released partway up a slow supply ramp freezes a code for the supply at that moment and keeps it when the supply has risen. rst_n or restart must therefore follow a settled supply. With track low the code is also held when temperature moves, so a large temperature change after calibration calls for a restart or tracking (see Temperature drift).
 
 Operating range
 ---------------
@@ -156,6 +193,14 @@ Each row below is a row of the sign-off configurations. A figure is the worst ov
      - .ci/run on a clean clone of commit 243873f on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (22 minutes on 8 cores)
    * - drift
      - ``signoff sim doc/plots.toml drift`` at tt, ss_cold and ff_hot, one corner at a time, on 2026-12-25 with the circuits, layout and RTL of commit abb87fb
+   * - ci-49386f5
+     - .ci/run on a clean clone of commit 49386f5 on 2026-12-26, which ended with SIGNOFF PASS on all three configurations (38 minutes 29 seconds on 8 cores)
+   * - model-tt
+     - ``signoff sim signoff/skycalbias.toml model --corner tt`` on 2026-12-26, in a working tree on commit b87b995 with uncommitted changes to the model and its benches
+   * - agreement-tt
+     - ``signoff sim signoff/skycalbias.toml agreement --corner tt`` on 2026-12-26, in the same working tree
+   * - ramp-tt
+     - ``signoff sim signoff/skycalbias.toml track_ramp --corner tt`` on 2026-12-26, in the same working tree (both slopes)
 
 Locked rows of the whole circuit:
 
@@ -454,6 +499,123 @@ The project's rows at the crossings (signoff/crossings.toml), worst over the fiv
      - ss_hot, 1 us
      - extracted layout
      - ci
+   * - crossing_track_error
+     - at most 20 mV
+     - 8.93 mV
+     - ff_cold (down), of ff_cold and ff_hot_lowv (up)
+     - extracted layout
+     - ci-49386f5
+   * - crossing_track_code
+     - at most 1 LSB
+     - 1 LSB
+     - ff_cold, of ff_cold and ff_hot_lowv
+     - extracted layout
+     - ci-49386f5
+
+The project's tracking rows simulate the whole circuit with the search in RTL through d_cosim, except track_idle, which runs the search synthesized on the kit's transistors. The ramps of track_error and track_code run up and down at 2 mV/us at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 10 14 10 10 8
+
+   * - Row
+     - Measures
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - track_quiet_moves
+     - code moves with track high on a steady supply, at least 8 decisions after ready, with and without 10 mV of 1 MHz ripple
+     - 0
+     - 0 (18 decisions)
+     - every corner
+     - extracted layout
+     - ci-49386f5
+   * - track_quiet_pct
+     - largest change of any distributed current from its value at the same ripple phase before track rose, after a first-order low-pass at the slice tail's bandwidth
+     - at most 0.05%
+     - 0.039%
+     - ff_hot, with ripple
+     - extracted layout
+     - ci-49386f5
+   * - track_error
+     - largest replica error from 2/3 vdd with the probe off, from the first background step on, while the supply ramps by 70 mV
+     - at most 20 mV
+     - 12.65 mV
+     - ff_hot, down
+     - extracted layout
+     - ci-49386f5
+   * - track_code
+     - tracked code at the end of the ramp less the code of a foreground search at the final supply (a restart in the same deck)
+     - at most 1 LSB
+     - 1 LSB
+     - every corner and direction
+     - extracted layout
+     - ci-49386f5
+   * - track_step
+     - largest excursion of a distributed current or the replica beyond its final value during one-code steps at the carries 15/16, 31/32 and 47/48, up and down, after the same low-pass, in LSB of that step
+     - at most 0.5 LSB
+     - 0.0007 LSB
+     - ss_cold
+     - extracted layout
+     - ci-49386f5
+   * - track_idle
+     - supply current with track high, averaged over two whole decision periods, distributed currents excluded
+     - at most 400 uA
+     - 294 uA
+     - tt
+     - extracted layout, search synthesized on the kit's transistors
+     - ci-49386f5
+   * - track_overlap (30 samples)
+     - smallest overlap of the + test at a code and the - test at the next, less that code step, at and beside the three carries, from operating points of the replica output
+     - at least 0.2 LSB
+     - 0.72 LSB
+     - tt
+     - extracted layout
+     - ci-49386f5
+
+The model's tracking rows below come from working-tree runs at tt, not yet from a CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 10 14 10 10 8
+
+   * - Row
+     - Measures
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - track_yield (1000 parts)
+     - parts with mismatch copies, 10 mV of 1 MHz ripple and noise, each calibrated with track high at a random temperature in -40 to 105 C and swept to 105 C, -40 C and back at 0.2 K/us, whose replica error stays within 30 mV at every clock after the first ready with the probes off
+     - at least 99%
+     - 99.9% (worst 30.08 mV)
+     - tt
+     - model
+     - model-tt
+   * - held_yield_pct (printed)
+     - the same parts with track low
+     - none
+     - 0% (worst 307 mV)
+     - tt
+     - model
+     - model-tt
+   * - track_cycle (1000 parts)
+     - parts on their DAC copies, with ripple and noise, each held at a random temperature with track high, whose code moves more than once in 2000 background decisions after ready
+     - at most 1%
+     - 0% (no part moved more than once)
+     - tt
+     - model
+     - model-tt
+   * - track_agreement
+     - tracked code of the model less that of the whole circuit, 16 us after a 70 mV supply step with track high, from the same supply
+     - at most 1 LSB
+     - 1 LSB (26 to 24 in the model, 26 to 25 on transistors)
+     - tt
+     - model against extracted layout
+     - agreement-tt
 
 Calibration yield
 -----------------
@@ -503,7 +665,7 @@ The search's RTL (rtl/cal_search.sv) runs in a self-checking testbench around th
 Temperature drift
 -----------------
 
-The code is held after calibration, and the search does not track temperature. With the code held, the replica error falls by about 1.6 to 1.7 mV/K, because the trimmed current follows the reference, which is proportional to absolute temperature, while the target current vdd / (12 RL) is not. Temperature may therefore move by at most 16.9 K from the temperature of calibration before the error leaves the 30 mV window, and a larger change calls for a restart. Mismatch and comparator offset add to the error at calibration and take from that room.
+With track low the code is held after calibration. The replica error then falls by about 1.6 to 1.7 mV/K, because the trimmed current follows the reference, which is proportional to absolute temperature, while the target current vdd / (12 RL) is not. Temperature may therefore move by at most 16.9 K from the temperature of calibration before the error leaves the 30 mV window, and a larger change calls for a restart or for tracking. Mismatch and comparator offset add to the error at calibration and take from that room.
 
 .. list-table::
    :header-rows: 1
@@ -534,12 +696,14 @@ The code is held after calibration, and the search does not track temperature. W
      - 83.1 C (21.9 K)
      - not left up to 105 C
 
+With track high the code follows the crossing, and in the model the window holds over the whole range of -40 to 105 C for all but one part in 1000. Of 1000 modelled parts at tt, each swept from its calibration temperature to 105 C, to -40 C and back as in track_yield, 99.9% stayed within 30 mV with tracking (track_yield_pct), the worst at 30.08 mV (track_worst_mv). With track low none of the same parts did (held_yield_pct of 0%), and the worst reached 307 mV (held_worst_mv). These figures come from the model (run model-tt), because ngspice cannot move temperature within one transient. The transistor benches of the tracking mode move the supply instead, which moves the crossing in the same way.
+
 The drift bench (benches/drift.sp) calibrates the whole circuit at the corner's own temperature by the same search on DC operating points as the calibrated bench, holds the code with the half cell off, and sweeps temperature from -40 to 105 C in steps of 0.5 K with every other corner setting held. The error is the replica output from two thirds of the supply, with mismatch and comparator offset excluded. bias_core is simulated from its extracted layout and every other block from its schematic. The figures come from the drift runs of 2026-12-25 (``signoff sim doc/plots.toml drift --corner CORNER``, one corner at a time), and the drift is the slope over 5 K on each side of the temperature of calibration.
 
 Plots
 -----
 
-The plots are drawn by doc/plots.py from the runs named in each caption. The trace is the top bench's, the gain curves the calibrated bench's and the spread the bank_match bench's, as CI runs them. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs and the drift runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib.
+The plots are drawn by doc/plots.py from the runs named in each caption. The trace is the top bench's, the gain curves the calibrated bench's and the spread the bank_match bench's, as CI runs them. The tracking plots come from the model bench and the track_ramp bench at tt. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs and the drift runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib.
 
 .. figure:: trace.png
    :width: 600
@@ -565,3 +729,13 @@ The plots are drawn by doc/plots.py from the runs named in each caption. The tra
    :width: 600
 
    Final replica error of the model's 1000 calibrations at tt, each with a seeded draw of comparator and divider offset and a fresh noise draw at every decision, with the window of cal_yield dashed. The error takes one value a code, -0.5 mV at code 26 (993 calibrations) and -11.8 mV at code 27 (7). Source: the real-number model with parameters characterised from the extracted bias_core and the other blocks' schematics. Run: ci (calibrations.csv of the model bench at tt).
+
+.. figure:: tracking_temperature.png
+   :width: 600
+
+   Replica error against temperature of one modelled part at tt (the first of track_yield's 1000), calibrated at 30.8 C with code 24 and then swept to 105 C, to -40 C and back at 0.2 K/us with 10 mV of 1 MHz ripple, once with track high and once with track low. The dashed lines are the 30 mV window. With track high the code runs from 35 at -40 C to 15 at 105 C and the plotted error stays within -10.3 to 20.7 mV. With track low the code stays at 24 and the error leaves the window below 15.3 C and above 51.8 C. The traces hold one point every 20 clocks with the probes off. That interval is one ripple period, so the traces show the ripple at a single phase, and the part's largest error at any clock with the probes off was 28.5 mV. Source: the real-number model with parameters characterised from the extracted bias_core and the other blocks' schematics. Run: model-tt (track_trace.csv and held_trace.csv).
+
+.. figure:: tracking_ramp.png
+   :width: 600
+
+   The supply, the code and the replica error through a falling supply ramp with track high at tt. The supply falls from 1.80 to 1.73 V at 2 mV/us between 4 and 39 us, and a restart at 41.0 us runs a foreground search at the final supply. The dotted lines mark the two readies and the restart, and the dashed lines the 20 mV of track_error. The red trace is the raw error, with the probes' and strobes' spikes, and the dots are the error with the probe off, averaged over the 25 ns before each of the 92 background decisions as track_error reads it (the row counts them from the first step on). The code steps once, from 26 to 25 at 24.2 us, after the error has reached -12.9 mV. From that step to the restart the error stays within 10.96 mV (the track_error figure of this run), and the foreground search ends at code 24. The whole circuit is simulated with bias_core from its extracted layout, every other block from its schematic and the search in RTL through d_cosim. Run: ramp-tt (slope -2).

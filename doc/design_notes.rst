@@ -188,6 +188,30 @@ Supply wiring of the drawn core
 
 ``make rc-extract`` extracts bias_core with wiring resistance (Magic, through signoff extract with parasitics "rc", about 67,000 resistors) and runs the core bench on that netlist at tt without mismatch. In the run of 2026-12-25 on commit abb87fb every output's mirror sources sat 0.6018 mV below the vdd port, with a worst difference of 1.1e-6 mV between outputs, and the spread was 0.0001% against 0 with capacitance only. The drop sits almost wholly in the shared path from the port to the metal 3 plate, and the point-symmetric placement gives every output the same share of the plate. The wiring therefore takes none of the third of the 2% that was kept for the layout.
 
+Comparator spread in the model
+------------------------------
+
+The model bench once placed its 30 comparator copies in one deck and read an offset sigma of 1.84 mV at tt, against 2.71 mV from the comparator bench's 30 mismatch samples. Neither deck was wrong, and the difference was sampling error. signoff seeds mismatch sample N with seed N, while the corner header of a command bench carries seed 1 at every corner, so the copies were one set of draws at all three corners (1.84, 1.79 and 1.87 mV).
+
+The kit draws in instance order (the first copy of a 30-copy deck had the same delvto values as the bench's sample under the same seed). One copy with its instances in the comparator bench's order, run under each of the bench's 30 sample headers, gave every offset within 0.049 mV of the bench's (half a bisection step) and a sigma of 2.712 mV, so the two bisections and the mismatched devices agree. The draws inside a deck of 30 copies were independent. The pair devices' delvto, printed from an operating point over 360 copies (seeds 1 to 12), had sigmas of 1.50 and 1.47 mV against 1.52 mV from the kit's formula, and a correlation of -0.01. A least-squares fit on the single copies gave an offset of 1.02 times the pair's threshold difference plus 0.32 times the latch NMOS difference, less 0.42 mV, with 0.15 mV of residual, and it predicted the offsets in the 30-copy decks to 0.17 mV, so the copies did not disturb one another. The pair's threshold difference had a sigma of 1.86 mV in seed 1's copies, 2.54 mV in the bench's 30 samples and 2.11 mV over the 360 copies. Those copies gave an offset sigma of 2.27 mV, and the comparator bench gave 2.36 mV over 300 samples, whose blocks of 30 ranged from 1.70 to 2.71 mV (signoff sim of comparator at tt, 2026-12-26).
+
+The model bench now runs each copy as an ngspice run of its own, one after another, with the seed set to the copy's number from 1 to 30, so its copies are the comparator bench's samples. In signoff sim of the model bench (2026-12-26) the sigma read 2.712 mV at tt against the bench's 2.710 mV, each copy within 0.049 mV of its sample, and 2.771 mV at ff_hot against 2.785 mV, each within 0.098 mV. cal_yield stayed at 100% at both corners. The 30 runs take 23 s at tt, against 41 s for the deck of 30 copies. A sigma from 30 samples still carries about 0.3 mV of sampling error, and the tt figure lies above that of 300 samples.
+
+Tracking in the model
+---------------------
+
+The model takes the probes, the decision rule of rtl/cal_search.sv, supply ripple at 1 MHz, each part's DAC step errors and a temperature that moves inside a run, with every parameter characterised at the corner's process and supply at several temperatures. Five things went wrong on the way (signoff sim of the model and agreement benches, 2026-12-26).
+
+- A .spiceinit that the bench wrote into its run folder took the place of signoff's, which a command bench finds through SPICE_USERINIT_DIR. Without its ``ngbehavior=hsa`` the kit drew other mismatch values from the same seed (comparator copy 1 read -3.17 mV instead of the bench's +1.81 mV, and the copies' sigma 2.27 instead of 2.71 mV). The bench writes none now.
+- Under the kit's hsa settings, with cgm_ref in the trim deck, every point of a DC sweep needed gmin stepping, about 1 s a point, whatever the step size: the code sweep in quarter codes took 4 minutes, and 9 s without hsa. With an ideal source in place of cgm_ref and KLU, the same sweep took 13 s. The reference now runs in a deck of its own (model_reference.sp), and the trim deck is fed with its current. The gains at whole codes agreed with the former sweep of whole codes through the kit buffers within 4e-6.
+- A deck of five copies of bias_core took 2 minutes 26 s, because ngspice's subcircuit and parameter expansion grows with the square of the instances (3.2, 10.6 and 24.8 s for one, two and three copies). Each DAC copy is therefore a run of its own, about 10 s with KLU.
+- Verilator 5.046 stopped with an internal error (V3Number, a string used as a number) when it unrolled the loop that reads the 64 gains by name. The loop bound is held in a variable, so the loop is not unrolled.
+- The sweep's trace wrote a row every 20 clocks, which is one period of the 1 MHz ripple, so the plotted error showed the ripple at one phase only. It writes every 17 clocks now.
+
+Linear interpolation over -40, 27 and 105 C put the crossing of a nominal part 0.18 codes low at -10 C and 0.002 codes at 66 C, against parameters characterised at those temperatures (tt). A fourth set at -5 C was added for the cold segment.
+
+The agreement bench's supply step of 70 mV with track high gave the same tracked code in the model and the transistors at ss_cold (32 to 34) and ff_hot (20 to 19), and one code apart at tt (the model 26 to 24, the transistors 26 to 25), which the row allows. The DAC's and the replica's supply slopes (1.7 to 2.5 %/V and about 2.5 mV/V) were added to the model to find it, and did not change the tt result, so the cause was not found. After the step the crossing moves by about 2.1 codes, so where the band's edge falls decides between one and two steps.
+
 Run times
 ---------
 
@@ -206,7 +230,6 @@ A second clean-clone run, of commit ad0e71f (comments and docs changed since 493
 Open items
 ----------
 
-- The model bench's 30 comparator copies in one deck give an offset sigma of 1.8 to 1.9 mV over the three corners (2.10 mV at tt with a second seed, run by hand), while the comparator bench's own mismatch samples give 2.71 mV (30 samples) and 2.57 mV (100 samples, signoff sim of comparator at tt on 2026-12-25) at tt. The cause of the difference was not found. The yield does not hang on it: the model bench's calibrations binary, run by hand at tt with the budget's sigmas (5 mV comparator, 3 mV divider, 1 mV noise), put all 1000 calibrations within 45 mV, the worst at 23.1 mV.
 - The reference alone moves 0.025% for 10 mV of 1 MHz ripple at ss_cold, above its 0.02% share. The ripple row itself (0.2%) is met.
 - The matching rows are sampled at tt. The calibrated deck under 30 samples on the extracted core (signoff sim of bank_match on 2026-12-25, commit abb87fb) gave a spread of 0.35 to 1.32% and ripple of up to 0.159% at ss_cold, and a spread of 0.19 to 0.71% and ripple of up to 0.073% at ff_hot. Cold and slow therefore leaves the least room in both figures.
 - The extracted wiring couples the DAC's drain nodes onto iref (see the ripple entry above). It costs about half of the ripple figure's room at ss_cold and is not yet removed from the layout.

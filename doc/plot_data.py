@@ -1,9 +1,14 @@
+import csv
+import math
 from pathlib import Path
 
 from measure.model_yield import read_calibrations
+from measure.tracking import CODE_BITS, average, interpolate, probe_edges
 from measure.waveform import MeasureError, crossings, read_table
 
 TRACE_COLUMNS = ["time", "v(vdd)", "v(rst_n)", "v(restart)", "v(ready)", "code", "error_mv"]
+RAMP_COLUMNS = ["time", "v(vdd)", "v(xip.vrep)", "v(ready)", "v(restart)", "v(probe_up)", "v(probe_down)"] + CODE_BITS
+SWEEP_COLUMNS = ["temperature_c", "code", "error_mv"]
 
 
 def run_file(folder, name):
@@ -121,3 +126,76 @@ def inside_pct(errors, window_mv):
     if not errors:
         raise MeasureError("no calibrations")
     return sum(abs(error) <= window_mv for error in errors) / len(errors) * 100
+
+
+def sweep_trace(path):
+    """Temperature in C, code and replica error in mV of the model's traced part, from its CSV file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != SWEEP_COLUMNS:
+        raise MeasureError(f"{path}: the header is not {','.join(SWEEP_COLUMNS)}")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    temperatures, codes, errors = [], [], []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 3:
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected 3")
+        try:
+            temperature, code, error = float(row[0]), int(row[1]), float(row[2])
+        except ValueError as problem:
+            raise MeasureError(f"{path}:{number}: {problem}") from None
+        if not (math.isfinite(temperature) and math.isfinite(error)):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        if not 0 <= code <= 63:
+            raise MeasureError(f"{path}:{number}: code {code} outside 0 to 63")
+        temperatures.append(temperature)
+        codes.append(code)
+        errors.append(error)
+    return temperatures, codes, errors
+
+
+def ramp_trace(path, period=50e-9, first_edge=5e-9, window=25e-9):
+    """Supply, replica error and code of the track_ramp bench against time in us, and the error with the
+    probe off before each background decision, as track_error reads it.
+
+    The code is read mid-cycle because the bits change on the clock edge."""
+    table = read_table(path)
+    if list(table) != RAMP_COLUMNS:
+        raise MeasureError(f"{path}: columns {list(table)}, expected {RAMP_COLUMNS}")
+    time = table["time"]
+    supply = table["v(vdd)"]
+    if min(supply) <= 0:
+        raise MeasureError(f"{path}: supply at or below zero")
+
+    # the logic swings to the supply at the start of the deck
+    level = supply[0] / 2
+    ready = crossings(time, table["v(ready)"], level, "rise")
+    if not ready:
+        raise MeasureError(f"{path}: ready never rises")
+    restart = [moment for moment in crossings(time, table["v(restart)"], level, "rise") if moment > ready[0]]
+    stop = restart[0] if restart else time[-1]
+
+    moments = [first_edge + period / 2 + index * period for index in range(int((time[-1] - first_edge) / period))]
+    codes = [0] * len(moments)
+    for bit, name in enumerate(CODE_BITS):
+        for index, value in enumerate(interpolate(time, table[name], moments)):
+            codes[index] += (value > level) << bit
+
+    probes = [moment for moment in probe_edges(table, level, ready[0], stop) if moment - window >= time[0]]
+    probe_errors = [(average(time, table["v(xip.vrep)"], moment - window, moment)
+                     - average(time, supply, moment - window, moment) * 2 / 3) * 1e3 for moment in probes]
+
+    return {
+        "time_us": [moment * 1e6 for moment in time],
+        "supply": supply,
+        "error_mv": [(output - 2 * vdd / 3) * 1e3 for output, vdd in zip(table["v(xip.vrep)"], supply)],
+        "code_us": [moment * 1e6 for moment in moments],
+        "code": codes,
+        "ready_us": [moment * 1e6 for moment in ready],
+        "restart_us": [moment * 1e6 for moment in restart],
+        "probe_us": [moment * 1e6 for moment in probes],
+        "probe_error_mv": probe_errors,
+    }

@@ -18,9 +18,11 @@ from doc.plot_data import (
     gain_curve,
     inside_pct,
     model_errors,
+    ramp_trace,
     run_file,
     run_temperature,
     sample_currents,
+    sweep_trace,
 )
 from measure.waveform import MeasureError, value_at
 
@@ -28,6 +30,7 @@ SIZE = (6, 4)
 DPI = 100
 WINDOW_MV = 30
 YIELD_WINDOW_MV = 45
+TRACK_ERROR_MV = 20
 
 
 def save(figure, path, source):
@@ -123,10 +126,47 @@ def draw_drift(folders, path):
     save(figure, path, " ".join(str(folder) for folder in folders))
 
 
+def draw_tracking_temperature(folder, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    held_temperatures, _, held_errors = sweep_trace(run_file(folder, "held_trace.csv"))
+    temperatures, _, errors = sweep_trace(run_file(folder, "track_trace.csv"))
+    axis.plot(held_temperatures, held_errors, label="track low", color="tab:red", linewidth=0.8)
+    axis.plot(temperatures, errors, label="track high", color="tab:blue", linewidth=0.8)
+    axis.plot(held_temperatures[:1], held_errors[:1], marker="o", color="black", linestyle="none", label="calibration")
+    window(axis, WINDOW_MV)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("vrep - 2/3 vdd (mV)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend()
+    save(figure, path, folder)
+
+
+def draw_tracking_ramp(folder, path):
+    trace = ramp_trace(run_file(folder, "track_ramp.txt"))
+    time = trace["time_us"]
+    figure, (supply_axis, code_axis, error_axis) = plt.subplots(3, 1, sharex=True, figsize=(6, 5))
+    supply_axis.plot(time, trace["supply"], color="black", linewidth=0.8)
+    supply_axis.set_ylabel("vdd (V)")
+    code_axis.step(trace["code_us"], trace["code"], where="mid", color="tab:blue")
+    code_axis.set_ylabel("code")
+    error_axis.plot(time, trace["error_mv"], color="tab:red", linewidth=0.4, alpha=0.6)
+    error_axis.plot(trace["probe_us"], trace["probe_error_mv"], marker=".", linestyle="none", color="black",
+                    markersize=3, label="probe off")
+    window(error_axis, TRACK_ERROR_MV)
+    error_axis.set_ylim(-60, 60)
+    error_axis.set_ylabel("vrep - 2/3 vdd (mV)")
+    error_axis.set_xlabel("time (us)")
+    error_axis.legend(loc="upper right")
+    for event in trace["ready_us"] + trace["restart_us"]:
+        for axis in (supply_axis, code_axis, error_axis):
+            axis.axvline(event, color="gray", linestyle=":", linewidth=0.8)
+    save(figure, path, folder)
+
+
 def main():
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="plot", required=True)
-    for name in ("trace", "spread"):
+    for name in ("trace", "spread", "tracking-temperature", "tracking-ramp"):
         command = commands.add_parser(name)
         command.add_argument("run")
         command.add_argument("png")
@@ -148,6 +188,10 @@ def main():
             draw_spread(arguments.run, arguments.png)
         elif arguments.plot == "errors":
             draw_errors(arguments.csv, arguments.png)
+        elif arguments.plot == "tracking-temperature":
+            draw_tracking_temperature(arguments.run, arguments.png)
+        elif arguments.plot == "tracking-ramp":
+            draw_tracking_ramp(arguments.run, arguments.png)
         else:
             draw_drift(arguments.runs, arguments.png)
     except MeasureError as error:

@@ -29,6 +29,9 @@ puts $figures "routing_drc $violations"
 puts $figures "antenna_nets [check_antennas]"
 close $figures
 
+# netlist with power pins for lvs
+write_verilog -include_pwr_gnd $::env(LVS_NETLIST)
+
 set paths $::env(REPORTS_DIR)/6_corner_paths.rpt
 file delete -force $paths
 foreach corner $::env(CORNERS) {

@@ -3,21 +3,34 @@ import re
 import subprocess
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import characterisation
-from measure.model_yield import calibration_yield, read_calibrations
+from measure import characterisation, dac_copies, tracking
+from measure.model_yield import (CYCLE_HEADER, SWEEP_HEADER, calibration_yield, cycle_share, read_calibrations,
+                                 read_parts, sweep_yield)
 from measure.waveform import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CALIBRATIONS = 1000
 SEED = 7
-MODEL_SOURCES = ["model/parameters.sv", "model/random.sv", "-y", "model", "model/skycalbias_model.sv",
-                 "rtl/cal_search.sv", "benches/model_calibrations.sv"]
+MODEL_SOURCES = ["model/parameters.sv", "model/random.sv", "model/mismatch.sv", "-y", "model",
+                 "model/skycalbias_model.sv", "rtl/cal_search.sv", "benches/model_calibrations.sv"]
 NOISE_BAND = 1e9
 TOP_STOP = 4.2e-6
+TEMPERATURES = (-40.0, -5.0, 27.0, 105.0)
+DAC_COPIES = 30
+WORKERS = 2
+LINKING = threading.Lock()
+
+# tracking: 10 mV of 1 MHz ripple, a sweep at 0.2 K/us (one code in about 30 us, against about 3.4 us for a
+# tracking step), the window of track_yield, and the decisions a part is held for in track_cycle
+RIPPLE = 0.01
+SWEEP_RATE = 0.2
+TRACK_WINDOW = 30e-3
+CYCLE_DECISIONS = 2000
 
 
 class Run:
@@ -30,24 +43,26 @@ class Run:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.corner = os.environ["SIGNOFF_CORNER"]
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise MeasureError(f"no {missing} in the environment; run through signoff") from None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
 
-    def deck(self, name, text):
-        path = self.folder / name
+    def deck(self, name, text, folder=None):
+        path = (folder or self.folder) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         return path
 
-    def template(self, name, values=None, header=None):
+    def template(self, name, values=None, header=None, folder=None):
         text = characterisation.assemble(ROOT / "benches" / name, header or self.header, self.netlist)
         for key, value in (values or {}).items():
             text, count = re.subn(rf"(^\.param\b.*\b{key}\s*=\s*)\S+", rf"\g<1>{value:.6g}", text, flags=re.MULTILINE)
             if count != 1:
                 raise MeasureError(f"{name}: no .param {key} to set")
-        return self.deck(name, text)
+        return self.deck(name, text, folder)
 
 
 def spice(deck):
@@ -97,29 +112,50 @@ def build_model(folder):
     return objects / "model_calibrations"
 
 
-def calibrate(binary, folder, parameters, vdd, count, comparator_mean, comparator_sigma, divider_sigma, noise,
-              csv):
-    arguments = [str(binary), f"+model={parameters}", f"+vdd={vdd:.6f}", f"+calibrations={count}", f"+seed={SEED}",
-                 f"+comparator_mean={comparator_mean:.6e}", f"+comparator_sigma={comparator_sigma:.6e}",
-                 f"+divider_sigma={divider_sigma:.6e}", f"+noise={noise:.6e}", f"+csv={csv}"]
-    log = folder / f"{Path(csv).stem}.log"
+def run_model(binary, folder, name, settings):
+    """Runs the built model with the +NAME=VALUE settings; returns the path of its table and its log."""
+    csv = folder / f"{name}.csv"
+    arguments = [str(binary), f"+seed={SEED}", f"+csv={csv}"]
+    arguments += [f"+{key}={value:.6e}" if isinstance(value, float) else f"+{key}={value}"
+                  for key, value in settings.items()]
+    log = folder / f"{name}.log"
     with log.open("w") as output:
         result = subprocess.run(arguments, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise MeasureError(f"the calibrations stopped, see {log}")
-    return read_calibrations(csv), log.read_text()
+        raise MeasureError(f"the model's {name} run stopped, see {log}")
+    return csv, log.read_text()
 
 
-def characterise(run):
-    """Replica first, for the feed voltage of the trim deck, then the trim deck; writes the parameter file."""
-    spice(run.template("model_replica.sp"))
-    replica_table = read_table(run.folder / "model_replica.txt")
+def passed(log, name, expected):
+    """The model's own count of passed parts, which must agree with the share read from its table."""
+    found = re.search(r"^passed = (\d+)$", log, re.MULTILINE)
+    if not found or int(found.group(1)) != expected:
+        raise MeasureError(f"the model's {name} count disagrees with its table")
+
+
+def characterise(run, temperature):
+    """Replica first, for the feed voltage of the trim deck, then the trim deck, at the corner's process and
+    supply and the given temperature, each in a folder of its own."""
+    folder = run.folder / f"temperature_{temperature:g}"
+    header = run.deck("header.spice", characterisation.temperature_header(run.header.read_text(), temperature), folder)
+    spice(run.template("model_replica.sp", {"probe_current": characterisation.PROBE_CURRENT}, header, folder))
+    replica_table = read_table(folder / "model_replica.txt")
     _, _, worst, feed = characterisation.replica(replica_table)
-    spice(run.template("model_blocks.sp", {"feed": feed}))
-    values = characterisation.parameters(run.folder)
-    path = run.folder / "model_parameters.txt"
-    characterisation.write_parameters(path, values, run.corner)
-    return path, values, worst
+    spice(run.template("model_reference.sp", {"feed": feed}, header, folder))
+    current, _, _ = characterisation.reference(read_table(folder / "model_supply.txt"))
+    spice(run.template("model_blocks.sp", {"feed": feed, "reference_current": current}, header, folder))
+    return characterisation.parameters(folder), worst, feed
+
+
+def dac_copy(run, sample, reference_current, feed):
+    """The trim DAC's terms in one copy of the core under mismatch, seeded with its sample number."""
+    folder = run.folder / "dac_copies" / f"copy_{sample}"
+    header = run.deck("header.spice", characterisation.mismatch_header(run.header.read_text(), sample), folder)
+    deck = run.deck("dac_copy.sp", dac_copies.copy_deck(header.resolve(), run.netlist.resolve(), reference_current,
+                                                        feed), folder)
+    spice(deck)
+    gains, sink = dac_copies.copy_gains(read_table(folder / "dac_copy.txt"), reference_current)
+    return dac_copies.terms(gains, sink)
 
 
 def noise_estimate(run):
@@ -137,25 +173,46 @@ def noise_estimate(run):
 
 
 def mismatch(run):
-    header = run.deck("header_mismatch.spice", characterisation.mismatch_header(run.header.read_text()))
-    deck = run.deck("model_copies.sp", characterisation.copies_deck(header, run.netlist))
-    offsets, taps = characterisation.copies(spice(deck))
+    # one run a copy, seeded 1 to 30 as signoff seeds its mismatch samples, so that the copies draw the same
+    # devices as the comparator bench's samples
+    (run.folder / "copies").mkdir(exist_ok=True)
+    corner = run.header.read_text()
+    logs = []
+    for sample in range(1, characterisation.COPIES + 1):
+        header = run.deck(f"copies/header_{sample}.spice", characterisation.mismatch_header(corner, sample))
+        deck = run.deck(f"copies/copy_{sample}.sp",
+                        characterisation.copy_deck(header.resolve(), run.netlist.resolve()))
+        logs.append(spice(deck))
+    offsets, taps = characterisation.copies(logs)
     nominal = 2 * run.vdd / 3
     return offsets, [tap - nominal for tap in taps]
 
 
 def model_bench():
     run = Run()
+    temperatures = sorted(set(TEMPERATURES) | {run.temperature})
 
-    def blocks():
-        characterised = characterise(run)
-        noise = noise_estimate(run)
-        binary = build_model(run.folder)
-        return characterised, noise, binary
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        at_corner = pool.submit(characterise, run, run.temperature)
+        comparator_copies = pool.submit(mismatch, run)
+        others = {temperature: pool.submit(characterise, run, temperature)
+                  for temperature in temperatures if temperature != run.temperature}
+        noise = pool.submit(noise_estimate, run)
+        building = pool.submit(build_model, run.folder)
+        values, replica_worst, feed = at_corner.result()
+        copies = [pool.submit(dac_copy, run, sample, values["reference_current"], feed)
+                  for sample in range(1, DAC_COPIES + 1)]
 
-    (characterised, noise, binary), (offsets, divider_offsets) = parallel(blocks, lambda: mismatch(run))
-    parameters, values, replica_worst = characterised
-    total_noise, comparator_noise, source_noise = noise
+        sets = {run.temperature: values}
+        sets.update({temperature: job.result()[0] for temperature, job in others.items()})
+        parameters = run.folder / "model_parameters.txt"
+        characterisation.write_parameters(parameters, sorted(sets.items()), run.corner)
+        offsets, divider_offsets = comparator_copies.result()
+        total_noise, comparator_noise, source_noise = noise.result()
+        binary = building.result()
+        table, means = dac_copies.errors([job.result() for job in copies])
+    copies_path = run.folder / "dac_copies.txt"
+    dac_copies.write_copies(copies_path, table)
 
     comparator_mean, comparator_sigma, divider_sigma = characterisation.spread(offsets, divider_offsets)
     print(f"comparator_mean_mv = {comparator_mean * 1e3:.3f}")
@@ -166,19 +223,48 @@ def model_bench():
           f"{NOISE_BAND / 1e9:g} GHz ({comparator_noise * 1e3:.3f} mV) and the resistor noise sampled on the "
           f"input capacitors ({source_noise * 1e3:.3f} mV)")
     print(f"noise_mv = {total_noise * 1e3:.3f}")
+    print(f"dac_copies = {len(table)}")
+    print(f"dac_carry_sigma_lsb = {dac_copies.carry_sigma_lsb(table, means):.3f}")
 
-    csv = run.folder / "calibrations.csv"
-    records, log = calibrate(binary, run.folder, parameters, run.vdd, CALIBRATIONS, comparator_mean,
-                             comparator_sigma, divider_sigma, total_noise, csv)
+    common = {"model": parameters, "copies": copies_path, "vdd": run.vdd, "temperature": run.temperature,
+              "calibrations": CALIBRATIONS, "comparator_mean": comparator_mean, "comparator_sigma": comparator_sigma,
+              "divider_sigma": divider_sigma, "noise": total_noise}
+    runs = {
+        "calibrations": dict(common, mode="search", ripple=0.0, track=0),
+        "track_sweep": dict(common, mode="sweep", ripple=RIPPLE, track=1, rate=SWEEP_RATE, window=TRACK_WINDOW,
+                            trace=run.folder / "track_trace.csv"),
+        "held_sweep": dict(common, mode="sweep", ripple=RIPPLE, track=0, rate=SWEEP_RATE, window=TRACK_WINDOW,
+                           trace=run.folder / "held_trace.csv"),
+        "track_cycle": dict(common, mode="cycle", ripple=RIPPLE, track=1, decisions=CYCLE_DECISIONS),
+    }
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {name: pool.submit(run_model, binary, run.folder, name, settings) for name, settings in runs.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    csv, log = results["calibrations"]
+    records = read_calibrations(csv)
     yield_pct, worst = calibration_yield(records, CALIBRATIONS)
-    reported = re.search(r"^passed = (\d+)$", log, re.MULTILINE)
-    if not reported or int(reported.group(1)) != round(yield_pct * CALIBRATIONS / 100):
-        raise MeasureError("the calibrations' own count disagrees with calibrations.csv")
+    passed(log, "calibrations", round(yield_pct * CALIBRATIONS / 100))
     codes = [code for _, code, _ in records]
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
     print(f"error_worst_mv = {worst:.3f}")
     print(f"yield_pct = {yield_pct:.1f}")
+
+    for name, figure in (("track_sweep", "track"), ("held_sweep", "held")):
+        csv, log = results[name]
+        parts = read_parts(csv, SWEEP_HEADER, CALIBRATIONS)
+        share, worst = sweep_yield(parts, TRACK_WINDOW * 1e3)
+        passed(log, name, round(share * CALIBRATIONS / 100))
+        print(f"{figure}_yield_pct = {share:.1f}")
+        print(f"{figure}_worst_mv = {worst:.3f}")
+
+    csv, log = results["track_cycle"]
+    parts = read_parts(csv, CYCLE_HEADER, CALIBRATIONS)
+    share, most = cycle_share(parts)
+    passed(log, "track_cycle", CALIBRATIONS - round(share * CALIBRATIONS / 100))
+    print(f"cycle_moves_most = {most}")
+    print(f"cycle_pct = {share:.1f}")
 
 
 def transistor_code(run):
@@ -188,14 +274,7 @@ def transistor_code(run):
         raise MeasureError("the top deck has no .control block")
     title, _, body = text[: text.index(".control")].partition("\n")
 
-    # ngspice lowers the case of a model's sim_args, so the search is linked into the run folder by a
-    # lower-case name, as signoff does for the decks it runs itself
-    search = ROOT / "build" / "rtl" / "cal_search_cosim.vvp"
-    if not search.is_file():
-        raise MeasureError(f"{search}: no such file; make builds it")
-    link = run.folder / "cal_search_cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(search)
+    link = link_search(run)
     body = body.replace("$ROOT/build/rtl/cal_search_cosim.vvp", link.name).replace("$ROOT", str(ROOT))
     moment = TOP_STOP - 0.1e-6
     deck = "".join([
@@ -231,21 +310,82 @@ def transistor_code(run):
     return int(float(code.group(1)))
 
 
+def link_search(run):
+    """The compiled search, linked into the run folder."""
+    # ngspice lowers the case of a model's sim_args, so the search is linked into the run folder by a
+    # lower-case name, as signoff does for the decks it runs itself
+    search = ROOT / "build" / "rtl" / "cal_search_cosim.vvp"
+    if not search.is_file():
+        raise MeasureError(f"{search}: no such file; make builds it")
+    link = run.folder / "cal_search_cosim.vvp"
+    with LINKING:
+        if not link.is_symlink():
+            link.symlink_to(search)
+    return link
+
+
+def cosim_deck(run, name):
+    """A deck of the project's that runs the search through d_cosim, with the corner's header and cells, ready to
+    run in the run folder."""
+    link = link_search(run)
+    text = characterisation.assemble(ROOT / "benches" / name, run.header, run.netlist)
+    if "$ROOT/build/rtl/cal_search_cosim.vvp" not in text:
+        raise MeasureError(f"{name} does not run the search through d_cosim")
+    text = text.replace("$ROOT/build/rtl/cal_search_cosim.vvp", link.name).replace("$ROOT", str(ROOT))
+    return run.deck(name, text)
+
+
+def transistor_step(run):
+    """Codes of the whole circuit on transistors at ready and after its supply step, with track high."""
+    deck = cosim_deck(run, "agreement_step.sp")
+    spice(deck)
+    table = read_table(run.folder / "agreement_step.txt")
+    ready, ready_code, final_code, last_move = tracking.step_figures(table)
+    supply = table["v(vdd)"]
+    stepped = [moment for moment, value in zip(table["time"], supply)
+               if abs(value - supply[0]) > abs(supply[-1] - supply[0]) / 2]
+    if not stepped or stepped[0] < ready:
+        raise MeasureError("the supply does not step after ready")
+    return ready_code, final_code, last_move, supply[0], supply[-1], stepped[0], table["time"][-1]
+
+
 def agreement_bench():
     run = Run()
 
     def model():
-        parameters, _, _ = characterise(run)
+        values, _, _ = characterise(run, run.temperature)
+        parameters = run.folder / "model_parameters.txt"
+        characterisation.write_parameters(parameters, [(run.temperature, values)], run.corner)
         binary = build_model(run.folder)
-        csv = run.folder / "agreement.csv"
-        records, _ = calibrate(binary, run.folder, parameters, run.vdd, 1, 0.0, 0.0, 0.0, 0.0, csv)
-        return records[0]
+        common = {"model": parameters, "vdd": run.vdd, "temperature": run.temperature, "calibrations": 1,
+                  "comparator_mean": 0.0, "comparator_sigma": 0.0, "divider_sigma": 0.0, "noise": 0.0,
+                  "ripple": 0.0}
+        csv, _ = run_model(binary, run.folder, "agreement", dict(common, mode="search", track=0))
+        return binary, common, read_calibrations(csv)[0]
 
-    transistors, (_, model_code, model_error) = parallel(lambda: transistor_code(run), model)
+    transistors, step, (binary, common, (_, model_code, model_error)) = parallel(
+        lambda: transistor_code(run), lambda: transistor_step(run), model)
     print(f"transistor_code = {transistors}")
     print(f"model_code = {model_code}")
     print(f"model_error_mv = {model_error:.3f}")
     print(f"code_delta = {abs(model_code - transistors)}")
+
+    # the model steps its supply as the transistors' deck did, read back from that deck
+    ready_code, final_code, last_move, start, finish, step_at, stop_at = step
+    _, log = run_model(binary, run.folder, "agreement_step",
+                       dict(common, vdd=start, mode="step", track=1, final_vdd=finish,
+                            step_at=step_at * 1e9, stop_at=stop_at * 1e9))
+    found = dict(re.findall(r"^(ready_code|final_code|last_move_us) = (\S+)$", log, re.MULTILINE))
+    if set(found) != {"ready_code", "final_code", "last_move_us"}:
+        raise MeasureError("the model's step run printed no codes")
+    print(f"step_supply_mv = {(finish - start) * 1e3:.1f}")
+    print(f"transistor_ready_code = {ready_code}")
+    print(f"transistor_tracked_code = {final_code}")
+    print(f"transistor_last_move_us = {last_move * 1e6:.2f}")
+    print(f"model_ready_code = {int(found['ready_code'])}")
+    print(f"model_tracked_code = {int(found['final_code'])}")
+    print(f"model_last_move_us = {float(found['last_move_us']):.2f}")
+    print(f"track_code_delta = {abs(int(found['final_code']) - final_code)}")
 
 
 def main(arguments):

@@ -45,3 +45,49 @@ def calibration_yield(records, expected, window_mv=WINDOW_MV):
     errors = [abs(error) for _, _, error in records]
     passed = sum(error <= window_mv for error in errors)
     return 100.0 * passed / expected, max(errors)
+
+
+SWEEP_HEADER = ["calibration", "start_c", "ready_code", "final_code", "moves", "worst_mv"]
+CYCLE_HEADER = ["calibration", "temperature_c", "code", "moves"]
+
+
+def read_parts(path, header, expected):
+    """Rows of a part table written by the model's sweep or cycle mode, numbered 0 onwards, with whole numbers
+    in the fields whose names end in code or moves."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != header:
+        raise MeasureError(f"{path}: the header is not {','.join(header)}")
+    records = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
+        record = {}
+        for name, field in zip(header, row):
+            try:
+                whole = name == "calibration" or name.endswith(("code", "moves"))
+                record[name] = int(field) if whole else float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {name} {field!r} is not a number") from None
+            if not math.isfinite(record[name]):
+                raise MeasureError(f"{path}:{number}: {name} not finite")
+        records.append(record)
+    if [record["calibration"] for record in records] != list(range(expected)):
+        raise MeasureError(f"{path}: {len(records)} parts, expected {expected} numbered 0 onwards")
+    return records
+
+
+def sweep_yield(records, window_mv):
+    """Share in percent of swept parts whose largest error stays within the window, and that largest error."""
+    worst = max(record["worst_mv"] for record in records)
+    passed = sum(record["worst_mv"] <= window_mv for record in records)
+    return 100.0 * passed / len(records), worst
+
+
+def cycle_share(records, allowed_moves=1):
+    """Share in percent of parts whose code moved more than allowed_moves, and the most moves of any part."""
+    cycling = sum(record["moves"] > allowed_moves for record in records)
+    return 100.0 * cycling / len(records), max(record["moves"] for record in records)

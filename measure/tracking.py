@@ -143,3 +143,21 @@ def quiet_figures(table, bandwidth, period=1e-6, step=1e-9, outputs=8):
         for index, value in enumerate(later):
             worst = max(worst, abs(value - reference[index % len(reference)]) / mean * 100)
     return {"moves": moves, "decisions": decisions, "pct": worst}
+
+
+def step_figures(table, period=50e-9, first_edge=5e-9):
+    """Code at ready, code at the end of the record and the moment of its last change, sampled mid-cycle, from
+    a deck whose logic swings to its first supply."""
+    level = table["v(vdd)"][0] / 2
+    ready = edge(table, "v(ready)", level, 1)
+    moments = []
+    moment = first_edge + period / 2
+    while moment <= table["time"][-1]:
+        if moment > ready:
+            moments.append(moment)
+        moment += period
+    if not moments:
+        raise MeasureError("the record ends at ready")
+    codes = [code_at(table, when, level) for when in moments]
+    changes = [when for when, earlier, later in zip(moments[1:], codes, codes[1:]) if later != earlier]
+    return ready, codes[0], codes[-1], changes[-1] if changes else ready

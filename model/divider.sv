@@ -1,16 +1,17 @@
 `timescale 1ns / 1ps
 
-// vtap = ratio vdd + offset, the offset drawn from the mismatch copies
+// vtap = ratio vdd + offset, the ratio at the temperature and the offset drawn from the mismatch copies
 module divider (
   input  real vdd,
+  input  real temperature,
   input  real offset,
   output real vtap
 );
 
-  real ratio;
+  real ratio[model_parameters::MOST_TEMPERATURES];
 
-  initial ratio = model_parameters::value("divider_ratio");
+  initial model_parameters::series("divider_ratio", ratio);
 
-  always_comb vtap = ratio * vdd + offset;
+  always_comb vtap = model_parameters::blend(ratio, temperature) * vdd + offset;
 
 endmodule

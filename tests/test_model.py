@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import characterisation
-from measure.model_yield import calibration_yield, read_calibrations
+from measure.model_yield import (CYCLE_HEADER, SWEEP_HEADER, calibration_yield, cycle_share, read_calibrations,
+                                 read_parts, sweep_yield)
 from measure.waveform import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -88,17 +89,26 @@ def test_dac_step_that_overshoots_fails():
         characterisation.dac_tau({"time": time, "trimmed": trimmed}, 56e-6)
 
 
-def test_mismatch_header_turns_the_switch_on():
-    header = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.include models.spice\n"
-    changed = characterisation.mismatch_header(header)
+def test_mismatch_header_turns_the_switch_on_and_seeds_the_sample():
+    header = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.include models.spice\n.option seed=1 method=gear\n"
+    changed = characterisation.mismatch_header(header, 17)
     assert ".param MC_MM_SWITCH=1\n" in changed
     assert ".param MC_PR_SWITCH=0\n" in changed
-    assert changed.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0") == header
+    assert ".option seed=17 method=gear\n" in changed
+    assert changed.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=17", "seed=1") == header
 
 
 def test_mismatch_header_without_the_switch_fails():
     with pytest.raises(MeasureError):
-        characterisation.mismatch_header("* tt\n.include models.spice\n")
+        characterisation.mismatch_header("* tt\n.include models.spice\n.option seed=1\n", 1)
+
+
+def test_mismatch_header_without_one_seed_fails():
+    header = "* tt\n.param MC_MM_SWITCH=0\n.include models.spice\n"
+    with pytest.raises(MeasureError):
+        characterisation.mismatch_header(header, 1)
+    with pytest.raises(MeasureError):
+        characterisation.mismatch_header(header + ".option seed=1\n.options seed=2\n", 1)
 
 
 def test_sigma():
@@ -121,47 +131,108 @@ def test_copies_that_are_all_alike_fail():
         characterisation.spread([1e-4 * index for index in range(30)], [0.0] * 30)
 
 
-def copy_lines(offsets, taps):
-    return "".join(f"copy {index} {offset} {tap}\n" for index, (offset, tap) in enumerate(zip(offsets, taps)))
+def copy_logs(offsets, taps):
+    return [f"ngspice output\ncopy {offset} {tap}\n" for offset, tap in zip(offsets, taps)]
 
 
-def test_copies_read_in_any_order():
+def test_copies_read_in_seed_order():
     offsets = [1e-3 * (index - 15) / 5 for index in range(30)]
     taps = [1.2 + 1e-4 * index for index in range(30)]
-    text = "ngspice output\n" + copy_lines(offsets, taps)
-    shuffled = "".join(reversed(text.splitlines(keepends=True)))
-    read_offsets, read_taps = characterisation.copies(shuffled)
+    read_offsets, read_taps = characterisation.copies(copy_logs(offsets, taps))
     assert read_offsets == pytest.approx(offsets)
     assert read_taps == pytest.approx(taps)
 
 
 def test_copies_missing_one_fail():
-    text = copy_lines([0.0] * 30, [1.2] * 30).splitlines(keepends=True)
     with pytest.raises(MeasureError):
-        characterisation.copies("".join(text[:-1]))
+        characterisation.copies(copy_logs([0.0] * 29, [1.2] * 29))
+
+
+def test_copy_without_its_line_fails():
+    logs = copy_logs([0.0] * 30, [1.2] * 30)
+    logs[4] = "ngspice output\n"
+    with pytest.raises(MeasureError):
+        characterisation.copies(logs)
+    logs[4] = "copy 0.0 1.2\ncopy 0.0 1.2\n"
+    with pytest.raises(MeasureError):
+        characterisation.copies(logs)
+    logs[4] = "copy nan? 1.2\n"
+    with pytest.raises(MeasureError):
+        characterisation.copies(logs)
 
 
 def test_copy_at_the_edge_of_the_span_fails():
     offsets = [0.0] * 30
     offsets[7] = characterisation.SPAN * (1 - 2.0 ** -characterisation.TRIALS)
     with pytest.raises(MeasureError):
-        characterisation.copies(copy_lines(offsets, [1.2] * 30))
+        characterisation.copies(copy_logs(offsets, [1.2] * 30))
 
 
-def test_copies_deck_has_every_copy_and_the_header():
-    deck = characterisation.copies_deck("header.spice", "cells.spice", count=3, trials=2)
+def test_copy_deck_keeps_the_comparator_bench_order():
+    deck = characterisation.copy_deck("header.spice", "cells.spice", trials=2)
     assert deck.splitlines()[1] == ".include header.spice"
-    for index in range(3):
-        assert f"xdut{index} vdd 0 inp{index} inn{index} strobe{index} cmp{index} strongarm" in deck
-        assert f'echo "copy {index} $&offset{index} $&tap{index}"' in deck
+    assert 'echo "copy $&offset $&tap"' in deck
     assert "repeat 2" in deck
+
+    # the kit draws in instance order, so the devices must come in the bench's order for the same draws
+    bench = (Path(__file__).resolve().parent.parent / "benches" / "comparator.sp").read_text()
+
+    def instances(text):
+        return [line.split()[0] for line in text[: text.index(".control")].splitlines() if line[:1] == "x"]
+
+    assert instances(deck) == instances(bench)
 
 
 def test_parameters_round_trip(tmp_path):
-    values = {"reference_current": 8.5e-6, "dac_gain_0": 3.05}
+    cold = {"reference_current": 7.2e-6, "dac_gain_0": 3.05}
+    hot = {"reference_current": 1.0e-5, "dac_gain_0": 3.04}
     path = tmp_path / "parameters.txt"
-    characterisation.write_parameters(path, values, "tt")
-    assert characterisation.read_parameters(path) == pytest.approx(values)
+    characterisation.write_parameters(path, [(-40.0, cold), (105.0, hot)], "tt")
+    sets = characterisation.read_parameters(path)
+    assert [temperature for temperature, _ in sets] == [-40.0, 105.0]
+    assert sets[0][1] == pytest.approx(cold)
+    assert sets[1][1] == pytest.approx(hot)
+
+
+def test_parameters_need_rising_temperatures(tmp_path):
+    with pytest.raises(MeasureError):
+        characterisation.write_parameters(tmp_path / "parameters.txt", [(27.0, {}), (-40.0, {})], "tt")
+
+
+def test_parameters_without_a_temperature_stand_at_27_c(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("# one set\nreference_current 8.5e-6\n")
+    assert characterisation.read_parameters(path) == [(27.0, {"reference_current": 8.5e-6})]
+
+
+def test_temperature_header():
+    header = "* tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
+    assert characterisation.temperature_header(header, -40) == header.replace(".temp 27", ".temp -40")
+    with pytest.raises(MeasureError):
+        characterisation.temperature_header("* tt\n.param vdd=1.8\n", 105)
+
+
+def test_whole_codes_of_a_quarter_code_sweep():
+    sweep = [index / 4 for index in range(253)]
+    table = characterisation.whole_codes({"v-sweep": sweep, "trimmed": [2 * value for value in sweep]})
+    assert table["v-sweep"] == list(range(64))
+    assert table["trimmed"] == [2 * code for code in range(64)]
+
+
+def test_probe_gains():
+    codes = len(characterisation.HALF_CODES)
+    off = {"reference": [10e-6] * codes, "trimmed": [30e-6, 38e-6, 46e-6, 54e-6]}
+    down = {"reference": [10e-6] * codes, "trimmed": [29e-6, 37e-6, 45e-6, 53e-6]}
+    up = {"reference": [10e-6] * codes, "sink": [-1.1e-6] * codes}
+    assert characterisation.probe_gains(off, down, up) == pytest.approx((0.11, 0.1))
+    with pytest.raises(MeasureError):
+        characterisation.probe_gains(off, down, {"reference": [10e-6] * codes, "sink": [1.1e-6] * codes})
+
+
+def test_probe_resistance_at_the_crossing():
+    plain = replica_table(12e3)
+    probed = dict(plain, replica=[value - 12e3 * 1e-6 for value in plain["replica"]])
+    assert characterisation.probe_resistance(plain, probed, 1e-6) == pytest.approx(12e3)
 
 
 def test_parameters_garbled_line_fails(tmp_path):
@@ -207,3 +278,49 @@ def test_garbled_calibrations_fail(tmp_path, text):
 def test_missing_calibrations_fail(tmp_path):
     with pytest.raises(MeasureError):
         read_calibrations(tmp_path / "calibrations.csv")
+
+
+def test_swept_parts(tmp_path):
+    path = tmp_path / "track_sweep.csv"
+    path.write_text(",".join(SWEEP_HEADER) + "\n0,31.0,25,25,40,21.5\n1,-12.5,29,30,44,30.5\n")
+    parts = read_parts(path, SWEEP_HEADER, 2)
+    assert parts[1]["final_code"] == 30 and parts[1]["start_c"] == -12.5
+    assert sweep_yield(parts, 30.0) == (50.0, 30.5)
+
+
+def test_cycling_parts(tmp_path):
+    path = tmp_path / "track_cycle.csv"
+    path.write_text(",".join(CYCLE_HEADER) + "\n0,20.0,26,0\n1,80.0,20,1\n2,100.0,17,6\n3,-5.0,28,2\n")
+    assert cycle_share(read_parts(path, CYCLE_HEADER, 4)) == (50.0, 6)
+
+
+@pytest.mark.parametrize("text", [
+    "calibration,temperature_c,code\n0,20.0,26\n",
+    ",".join(CYCLE_HEADER) + "\n0,20.0,26\n",
+    ",".join(CYCLE_HEADER) + "\n0,20.0,26,one\n",
+    ",".join(CYCLE_HEADER) + "\n1,20.0,26,0\n",
+])
+def test_garbled_parts_fail(tmp_path, text):
+    path = tmp_path / "track_cycle.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_parts(path, CYCLE_HEADER, 1)
+
+
+def test_replica_supply_slope():
+    plain = replica_table(12e3)
+    low = dict(plain, supply=[1.75] * len(plain["supply"]),
+               replica=[1.75 - (1.8 - value) - 0.002 for value in plain["replica"]])
+    high = dict(plain, supply=[1.85] * len(plain["supply"]),
+                replica=[1.85 - (1.8 - value) + 0.002 for value in plain["replica"]])
+    supply, slope = characterisation.replica_supply_slope(plain, low, high)
+    assert supply == pytest.approx(1.8)
+    assert slope == pytest.approx(-0.04)
+
+
+def test_dac_supply_sensitivity():
+    table = {"supply": [1.75, 1.8, 1.85], "reference": [8.5e-6] * 3,
+             "trimmed": [8.5e-6 * 6 * (1 + 0.01 * step) for step in (-0.05, 0.0, 0.05)]}
+    assert characterisation.dac_supply_sensitivity(table) == pytest.approx(0.01)
+    with pytest.raises(MeasureError):
+        characterisation.dac_supply_sensitivity({name: values[:2] for name, values in table.items()})

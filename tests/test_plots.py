@@ -11,9 +11,11 @@ from doc.plot_data import (
     gain_curve,
     inside_pct,
     model_errors,
+    ramp_trace,
     run_file,
     run_temperature,
     sample_currents,
+    sweep_trace,
 )
 from measure.outputs import spread_pct
 from measure.waveform import MeasureError
@@ -216,6 +218,91 @@ def test_garbled_model_file_fails(tmp_path, text):
 def test_missing_model_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         model_errors(tmp_path / "absent.csv")
+
+
+SWEEP_HEADER = "temperature_c,code,error_mv\n"
+
+
+def test_sweep_trace_reads_temperature_code_and_error(tmp_path):
+    text = SWEEP_HEADER + "27.000,26,-0.5000\n31.000,25,4.2500\n-40.000,36,-12.0000\n"
+    temperatures, codes, errors = sweep_trace(write(tmp_path / "track_trace.csv", text))
+    assert temperatures == [27, 31, -40]
+    assert codes == [26, 25, 36]
+    assert errors == [-0.5, 4.25, -12]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SWEEP_HEADER,
+    SWEEP_HEADER + "27,26,-0.5\n",
+    "temperature_c,error_mv,code\n27,-0.5,26\n28,-1.5,26\n",
+    SWEEP_HEADER + "27,26,-0.5\n28,26\n",
+    SWEEP_HEADER + "27,26,-0.5\n28,26.5,-1.5\n",
+    SWEEP_HEADER + "27,26,-0.5\n28,64,-1.5\n",
+    SWEEP_HEADER + "27,26,-0.5\n28,26,nan\n",
+    SWEEP_HEADER + "27,26,-0.5\nhot,26,-1.5\n",
+])
+def test_garbled_sweep_trace_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        sweep_trace(write(tmp_path / "track_trace.csv", text))
+
+
+def test_missing_sweep_trace_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        sweep_trace(tmp_path / "held_trace.csv")
+
+
+RAMP_HEADER = " time v(vdd) v(xip.vrep) v(ready) v(restart) v(probe_up) v(probe_down)" + "".join(
+    f" v(code{bit})" for bit in range(6))
+
+
+def ramp_file(path, ready=0.5e-6, restart=1.8e-6, stop=2e-6):
+    """One row every 5 ns: code 26 stepping to 27 on the clock edge at 1.205 us, the replica 5 mV above
+    2/3 vdd and 11 mV more while a probe is on."""
+    rows = [RAMP_HEADER]
+    for index in range(int(round(stop / 5e-9)) + 1):
+        moment = index * 5e-9
+        supply = 1.8 - 0.01 * moment / stop
+        probe_up = 1.0e-6 <= moment < 1.15e-6
+        probe_down = 1.5e-6 <= moment < 1.65e-6
+        error = 5e-3 + (11e-3 if probe_up or probe_down else 0)
+        code = 27 if moment >= 1.205e-6 else 26
+        levels = [moment >= ready, restart <= moment < restart + 200e-9, probe_up, probe_down]
+        levels += [(code >> bit) & 1 for bit in range(6)]
+        values = [moment, supply, supply * 2 / 3 + error] + [1.8 if level else 0.0 for level in levels]
+        rows.append(" " + " ".join(f"{value:.9g}" for value in values))
+    return write(path, "\n".join(rows) + "\n")
+
+
+def test_ramp_trace_reads_supply_code_and_error(tmp_path):
+    trace = ramp_trace(ramp_file(tmp_path / "track_ramp.txt"))
+    assert trace["time_us"][-1] == pytest.approx(2)
+    assert trace["supply"][0] == pytest.approx(1.8)
+    assert trace["error_mv"][0] == pytest.approx(5)
+    assert trace["code_us"][0] == pytest.approx(0.03)
+    assert len(trace["code"]) == 39
+    assert trace["code"][23] == 26
+    assert trace["code"][24] == 27
+    assert trace["ready_us"] == pytest.approx([0.4975])
+    assert trace["restart_us"] == pytest.approx([1.7975])
+    assert trace["probe_us"] == pytest.approx([0.9975, 1.4975])
+    # the window's last 2.5 ns ride the interpolated step to the probe's 16 mV
+    assert trace["probe_error_mv"] == pytest.approx([5.275, 5.275])
+
+
+def test_ramp_trace_without_ready_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ramp_trace(ramp_file(tmp_path / "track_ramp.txt", ready=3e-6))
+
+
+def test_ramp_trace_with_other_columns_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ramp_trace(write(tmp_path / "track_ramp.txt", " time v(vdd) v(xip.vrep)\n 0 1.8 1.2\n 1e-9 1.8 1.2\n"))
+
+
+def test_ramp_trace_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ramp_trace(tmp_path / "track_ramp.txt")
 
 
 def line(temperatures, slope, offset, start):

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.tracking import average, code_at, code_moves, low_pass, quiet_figures, ramp_figures
+from measure.tracking import average, code_at, code_moves, low_pass, quiet_figures, ramp_figures, step_figures
 from measure.waveform import MeasureError
 
 HIGH = 1.8
@@ -118,3 +118,25 @@ def test_quiet_sees_a_lasting_change():
 def test_quiet_needs_a_period_before_track():
     with pytest.raises(MeasureError):
         quiet_figures(quiet_table(bump=0.0, track=1e-6), bandwidth=1e9)
+
+
+def step_table(codes, ready=1e-6, stop=8e-6):
+    rows = []
+    for index in range(int(stop / 10e-9) + 1):
+        moment = index * 10e-9
+        code = [value for start, value in codes if moment >= start][-1]
+        rows.append(dict(time=moment, **{"v(vdd)": HIGH, "v(ready)": HIGH if moment >= ready else 0.0},
+                         **bits(code)))
+    return table_of(rows)
+
+
+def test_step_codes_and_last_move():
+    ready, first, final, last = step_figures(step_table([(0, 8), (0.9e-6, 26), (5.012e-6, 25), (6.512e-6, 24)]))
+    assert ready == pytest.approx(1e-6, abs=10e-9)
+    assert (first, final) == (26, 24)
+    assert last == pytest.approx(6.53e-6)
+
+
+def test_step_without_ready_fails():
+    with pytest.raises(MeasureError):
+        step_figures(step_table([(0, 8)], ready=9e-6))

@@ -48,7 +48,7 @@ With track high, the search keeps the code at the crossing as supply and tempera
 
 The whole circuit takes the logic's outputs through sky130_fd_sc_hd__buf_2 cells. In the top bench the search runs as RTL inside ngspice through d_cosim, and in the idle bench as its synthesized netlist on the kit's standard-cell transistors. That netlist is synthesized with the cell exclusions of the kit's OpenROAD flow, which routes the same search on sky130_fd_sc_hd.
 
-The calibration yield comes from a real-number model of the analog blocks (model/, described in model/README.md), run in Verilator against the unchanged RTL at 20 MHz. The model bench characterises the blocks at the corner, finds the offsets of 30 comparator and 30 divider copies with the kit's mismatch switched on, estimates the comparator noise from .noise, and runs 1000 seeded calibrations. The agreement bench compares the model's code with the transistors' code from the top deck. The same model, with the characterised typical parameters in tests/cases/logic_model.txt, drives the self-checking testbench of the search (benches/logic_tb.sv). doc/datasheet.rst states the IP with its pins, timing, every row and its temperature drift with the code held.
+The calibration yield and the tracking mode's behaviour over temperature come from a real-number model of the analog blocks (model/, described in model/README.md), run in Verilator against the unchanged RTL at 20 MHz, probes included. The model bench characterises the blocks at the corner's process and supply at -40, -5, 27 and 105 C, finds the offsets of 30 comparator and divider copies and the step errors of 30 copies of the core with the kit's mismatch switched on, each under the seed of signoff's mismatch sample of its number, and estimates the comparator noise from .noise. It then runs 1000 seeded foreground calibrations, 1000 parts swept over the temperature range with track high and again with track low under supply ripple, and 1000 parts held at a random temperature with track high. The agreement bench compares the model's code with the transistors' code from the top deck, and the model's tracked code with the transistors' after a 70 mV supply step. The same model, with the characterised typical parameters in tests/cases/logic_model.txt, drives the self-checking testbench of the search (benches/logic_tb.sv). doc/datasheet.rst states the IP with its pins, timing, every row and its temperature drift with the code held.
 
 ## Results
 
