@@ -212,6 +212,8 @@ Linear interpolation over -40, 27 and 105 C put the crossing of a nominal part 0
 
 The agreement bench's supply step of 70 mV with track high gave the same tracked code in the model and the transistors at ss_cold (32 to 34) and ff_hot (20 to 19), and one code apart at tt (the model 26 to 24, the transistors 26 to 25), which the row allows. The DAC's and the replica's supply slopes (1.7 to 2.5 %/V and about 2.5 mV/V) were added to the model to find it, and did not change the tt result, so the cause was not found. After the step the crossing moves by about 2.1 codes, so where the band's edge falls decides between one and two steps.
 
+The model bench was also run once at the five crossings outside CI (signoff sim of a configuration that adds the model bench to signoff/crossings.toml, 2026-12-26, on commit 6520b0b). cal_yield was 100% and track_cycle 0% at each of them. track_yield read 99.9% at ss_hot (worst 30.7 mV), 99.8% at ff_hot_rhigh (30.9 mV), and 100% at ff_cold, ss_cold_rlow and ff_hot_lowv (29.5, 27.4 and 28.2 mV). With track low no part held the window over the whole range (worst 258 to 343 mV). The window has little room. The band of one code either side, the comparator's offset and the third of the ripple that reaches vrep less 2/3 vdd add up in the held error, and one code is widest at the hot end, but no run has split the worst parts' errors into those parts.
+
 Run times
 ---------
 

@@ -20,7 +20,7 @@ plot-runs: build/layout/bias_core.gds build/rtl/cal_search_cosim.vvp
 	for corner in $(CORNERS); do \
 	  signoff sim doc/plots.toml drift --corner $$corner --out $(PLOT_RUNS)/drift_$$corner || exit 1; \
 	done
-	signoff sim signoff/skycalbias.toml model --corner tt --out $(PLOT_RUNS)/model
+	signoff sim signoff/skycalbias.toml track_model --corner tt --out $(PLOT_RUNS)/track_model
 	signoff sim signoff/skycalbias.toml track_ramp --corner tt --at slope=-2 --out $(PLOT_RUNS)/track_ramp
 
 plots: $(PLOT_VENV)/bin/python
@@ -29,7 +29,7 @@ plots: $(PLOT_VENV)/bin/python
 	$(PLOT_VENV)/bin/python doc/plots.py spread $(PLOT_RUNS)/bank_match doc/spread.png
 	$(PLOT_VENV)/bin/python doc/plots.py drift $(addprefix $(PLOT_RUNS)/drift_,$(CORNERS)) doc/drift.png
 	$(PLOT_VENV)/bin/python doc/plots.py errors $(MODEL_CALIBRATIONS) doc/model_errors.png
-	$(PLOT_VENV)/bin/python doc/plots.py tracking-temperature $(PLOT_RUNS)/model doc/tracking_temperature.png
+	$(PLOT_VENV)/bin/python doc/plots.py tracking-temperature $(PLOT_RUNS)/track_model doc/tracking_temperature.png
 	$(PLOT_VENV)/bin/python doc/plots.py tracking-ramp $(PLOT_RUNS)/track_ramp doc/tracking_ramp.png
 
 .PHONY: plot-runs plots

@@ -134,8 +134,8 @@ def passed(log, name, expected):
 
 
 def characterise(run, temperature):
-    """Replica first, for the feed voltage of the trim deck, then the trim deck, at the corner's process and
-    supply and the given temperature, each in a folder of its own."""
+    """Replica first, for the feed voltage, then the reference, for the current that feeds the trim deck, then the
+    trim deck, at the corner's process and supply and the given temperature, in a folder of its own."""
     folder = run.folder / f"temperature_{temperature:g}"
     header = run.deck("header.spice", characterisation.temperature_header(run.header.read_text(), temperature), folder)
     spice(run.template("model_replica.sp", {"probe_current": characterisation.PROBE_CURRENT}, header, folder))
@@ -188,7 +188,53 @@ def mismatch(run):
     return offsets, [tap - nominal for tap in taps]
 
 
+def print_spread(offsets, divider_offsets, noise, replica_worst):
+    comparator_mean, comparator_sigma, divider_sigma = characterisation.spread(offsets, divider_offsets)
+    total_noise, comparator_noise, source_noise = noise
+    print(f"comparator_mean_mv = {comparator_mean * 1e3:.3f}")
+    print(f"comparator_sigma_mv = {comparator_sigma * 1e3:.3f}")
+    print(f"divider_sigma_mv = {divider_sigma * 1e3:.3f}")
+    print(f"replica_fit_mv = {replica_worst * 1e3:.3f}")
+    print(f"note: noise_mv is an estimate from .noise: the input pair early in its integration phase over "
+          f"{NOISE_BAND / 1e9:g} GHz ({comparator_noise * 1e3:.3f} mV) and the resistor noise sampled on the "
+          f"input capacitors ({source_noise * 1e3:.3f} mV)")
+    print(f"noise_mv = {total_noise * 1e3:.3f}")
+    return {"comparator_mean": comparator_mean, "comparator_sigma": comparator_sigma, "divider_sigma": divider_sigma,
+            "noise": total_noise}
+
+
 def model_bench():
+    """cal_yield: the blocks at the corner's temperature, the comparator and divider copies, and 1000 foreground
+    calibrations."""
+    run = Run()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        at_corner = pool.submit(characterise, run, run.temperature)
+        comparator_copies = pool.submit(mismatch, run)
+        noise = pool.submit(noise_estimate, run)
+        building = pool.submit(build_model, run.folder)
+        values, replica_worst, _ = at_corner.result()
+        parameters = run.folder / "model_parameters.txt"
+        characterisation.write_parameters(parameters, [(run.temperature, values)], run.corner)
+        offsets, divider_offsets = comparator_copies.result()
+        spread = print_spread(offsets, divider_offsets, noise.result(), replica_worst)
+        binary = building.result()
+
+    settings = dict(spread, model=parameters, vdd=run.vdd, temperature=run.temperature, calibrations=CALIBRATIONS,
+                    mode="search", ripple=0.0, track=0)
+    csv, log = run_model(binary, run.folder, "calibrations", settings)
+    records = read_calibrations(csv)
+    yield_pct, worst = calibration_yield(records, CALIBRATIONS)
+    passed(log, "calibrations", round(yield_pct * CALIBRATIONS / 100))
+    codes = [code for _, code, _ in records]
+    print(f"code_min = {min(codes)}")
+    print(f"code_max = {max(codes)}")
+    print(f"error_worst_mv = {worst:.3f}")
+    print(f"yield_pct = {yield_pct:.1f}")
+
+
+def tracking_bench():
+    """track_yield and track_cycle: the blocks at four temperatures, the comparator, divider and DAC copies, and
+    1000 parts swept over temperature with track high and low, and 1000 held with track high."""
     run = Run()
     temperatures = sorted(set(TEMPERATURES) | {run.temperature})
 
@@ -208,48 +254,26 @@ def model_bench():
         parameters = run.folder / "model_parameters.txt"
         characterisation.write_parameters(parameters, sorted(sets.items()), run.corner)
         offsets, divider_offsets = comparator_copies.result()
-        total_noise, comparator_noise, source_noise = noise.result()
+        spread = print_spread(offsets, divider_offsets, noise.result(), replica_worst)
         binary = building.result()
         table, means = dac_copies.errors([job.result() for job in copies])
     copies_path = run.folder / "dac_copies.txt"
     dac_copies.write_copies(copies_path, table)
-
-    comparator_mean, comparator_sigma, divider_sigma = characterisation.spread(offsets, divider_offsets)
-    print(f"comparator_mean_mv = {comparator_mean * 1e3:.3f}")
-    print(f"comparator_sigma_mv = {comparator_sigma * 1e3:.3f}")
-    print(f"divider_sigma_mv = {divider_sigma * 1e3:.3f}")
-    print(f"replica_fit_mv = {replica_worst * 1e3:.3f}")
-    print(f"note: noise_mv is an estimate from .noise: the input pair early in its integration phase over "
-          f"{NOISE_BAND / 1e9:g} GHz ({comparator_noise * 1e3:.3f} mV) and the resistor noise sampled on the "
-          f"input capacitors ({source_noise * 1e3:.3f} mV)")
-    print(f"noise_mv = {total_noise * 1e3:.3f}")
     print(f"dac_copies = {len(table)}")
     print(f"dac_carry_sigma_lsb = {dac_copies.carry_sigma_lsb(table, means):.3f}")
 
-    common = {"model": parameters, "copies": copies_path, "vdd": run.vdd, "temperature": run.temperature,
-              "calibrations": CALIBRATIONS, "comparator_mean": comparator_mean, "comparator_sigma": comparator_sigma,
-              "divider_sigma": divider_sigma, "noise": total_noise}
+    common = dict(spread, model=parameters, copies=copies_path, vdd=run.vdd, temperature=run.temperature,
+                  calibrations=CALIBRATIONS, ripple=RIPPLE)
     runs = {
-        "calibrations": dict(common, mode="search", ripple=0.0, track=0),
-        "track_sweep": dict(common, mode="sweep", ripple=RIPPLE, track=1, rate=SWEEP_RATE, window=TRACK_WINDOW,
+        "track_sweep": dict(common, mode="sweep", track=1, rate=SWEEP_RATE, window=TRACK_WINDOW,
                             trace=run.folder / "track_trace.csv"),
-        "held_sweep": dict(common, mode="sweep", ripple=RIPPLE, track=0, rate=SWEEP_RATE, window=TRACK_WINDOW,
+        "held_sweep": dict(common, mode="sweep", track=0, rate=SWEEP_RATE, window=TRACK_WINDOW,
                            trace=run.folder / "held_trace.csv"),
-        "track_cycle": dict(common, mode="cycle", ripple=RIPPLE, track=1, decisions=CYCLE_DECISIONS),
+        "track_cycle": dict(common, mode="cycle", track=1, decisions=CYCLE_DECISIONS),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {name: pool.submit(run_model, binary, run.folder, name, settings) for name, settings in runs.items()}
         results = {name: job.result() for name, job in jobs.items()}
-
-    csv, log = results["calibrations"]
-    records = read_calibrations(csv)
-    yield_pct, worst = calibration_yield(records, CALIBRATIONS)
-    passed(log, "calibrations", round(yield_pct * CALIBRATIONS / 100))
-    codes = [code for _, code, _ in records]
-    print(f"code_min = {min(codes)}")
-    print(f"code_max = {max(codes)}")
-    print(f"error_worst_mv = {worst:.3f}")
-    print(f"yield_pct = {yield_pct:.1f}")
 
     for name, figure in (("track_sweep", "track"), ("held_sweep", "held")):
         csv, log = results[name]
@@ -389,7 +413,7 @@ def agreement_bench():
 
 
 def main(arguments):
-    benches = {"model": model_bench, "agreement": agreement_bench}
+    benches = {"model": model_bench, "tracking": tracking_bench, "agreement": agreement_bench}
     if len(arguments) != 1 or arguments[0] not in benches:
         print(f"usage: model_bench.py {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -2,7 +2,10 @@
 model: all
 	signoff sim signoff/skycalbias.toml model --corner tt
 
+track-model: all
+	signoff sim signoff/skycalbias.toml track_model --corner tt
+
 agreement: all
 	signoff sim signoff/skycalbias.toml agreement --corner tt
 
-.PHONY: model agreement
+.PHONY: model track-model agreement

@@ -39,7 +39,8 @@ def test_rewired_input_counts_its_nets():
 def test_missing_cell_counts_nets_and_devices():
     figures = read(*case("missing"))
     assert figures["flow_lvs"] == 5 + 4
-    assert figures["devices"]["layout"] == ["inv_1/sky130_fd_pr__nfet_01v8:0", "inv_1/sky130_fd_pr__pfet_01v8_hvt:1"]
+    assert figures["devices"]["layout"] == ["sky130_fd_sc_hd__inv_1:inv_1/sky130_fd_pr__nfet_01v8:0",
+                                            "sky130_fd_sc_hd__inv_1:inv_1/sky130_fd_pr__pfet_01v8_hvt:1"]
     assert len(figures["devices"]["netlist"]) == 4
 
 

@@ -46,9 +46,9 @@ With track high, the search keeps the code at the crossing as supply and tempera
 | cal_search | rtl/cal_search.sv | clk rst_n restart track cmp strobe half probe_up probe_down code[5:0] ready |
 | whole circuit | cells/skycalbias.spice | vdd vss code5..code0 half probe_up probe_down strobe cmp iout0..iout7 |
 
-The whole circuit takes the logic's outputs through sky130_fd_sc_hd__buf_2 cells. In the top bench the search runs as RTL inside ngspice through d_cosim, and in the idle bench as its synthesized netlist on the kit's standard-cell transistors. That netlist is synthesized with the cell exclusions of the kit's OpenROAD flow, which routes the same search on sky130_fd_sc_hd.
+The whole circuit takes the logic's outputs through sky130_fd_sc_hd__buf_2 cells. In the top bench the search runs as RTL inside ngspice through d_cosim, and in the idle bench as its synthesized netlist on the kit's standard-cell transistors. That netlist is synthesized with the cell exclusions of the kit's OpenROAD flow, which routes the same search on sky130_fd_sc_hd. The flow bench then writes the routed netlist with power pins, extracts the routed GDS with Magic and compares the two with Netgen (flow/extract.tcl, flow/lvs.tcl and flow/flow_lvs.py), because the flow's own LVS target does not run with the installed tools.
 
-The calibration yield and the tracking mode's behaviour over temperature come from a real-number model of the analog blocks (model/, described in model/README.md), run in Verilator against the unchanged RTL at 20 MHz, probes included. The model bench characterises the blocks at the corner's process and supply at -40, -5, 27 and 105 C, finds the offsets of 30 comparator and divider copies and the step errors of 30 copies of the core with the kit's mismatch switched on, each under the seed of signoff's mismatch sample of its number, and estimates the comparator noise from .noise. It then runs 1000 seeded foreground calibrations, 1000 parts swept over the temperature range with track high and again with track low under supply ripple, and 1000 parts held at a random temperature with track high. The agreement bench compares the model's code with the transistors' code from the top deck, and the model's tracked code with the transistors' after a 70 mV supply step. The same model, with the characterised typical parameters in tests/cases/logic_model.txt, drives the self-checking testbench of the search (benches/logic_tb.sv). doc/datasheet.rst states the IP with its pins, timing, every row and its temperature drift with the code held.
+The calibration yield and the tracking mode's behaviour over temperature come from a real-number model of the analog blocks (model/, described in model/README.md), run in Verilator against the unchanged RTL at 20 MHz, probes included. The model bench characterises the blocks at the corner, finds the offsets of 30 comparator and divider copies with the kit's mismatch switched on, each under the seed of signoff's mismatch sample of its number, estimates the comparator noise from .noise, and runs 1000 seeded calibrations. The track_model bench characterises the blocks at the corner's process and supply at -40, -5, 27 and 105 C, adds the step errors of 30 copies of the core, and runs 1000 parts swept over the temperature range with track high and again with track low under supply ripple, and 1000 parts held at a random temperature with track high. The agreement bench compares the model's code with the transistors' code from the top deck, and the model's tracked code with the transistors' after a 70 mV supply step. The same model, with the characterised typical parameters in tests/cases/logic_model.txt, drives the self-checking testbench of the search (benches/logic_tb.sv). doc/datasheet.rst states the IP with its pins, timing, every row and its temperature drift with the code held.
 
 ## Results
 
@@ -132,6 +132,6 @@ Run the tests of the measurement code:
 
     make test
 
-`make all` builds the co-simulated search, its synthesized netlist and the core's GDS (build/layout/bias_core.gds). `make model` and `make agreement` run the model's benches at typical, and `make logic-tb`, `make reset-test` and `make route` the search's testbench, reset test and flow. `make signoff` runs the three sign-off configurations (the whole circuit, the drawn core and the crossings), and `make crossings` the crossings alone. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
+`make all` builds the co-simulated search, its synthesized netlist and the core's GDS (build/layout/bias_core.gds). `make model`, `make track-model` and `make agreement` run the model's benches at typical, and `make logic-tb`, `make reset-test` and `make route` the search's testbench, reset test and flow. `make signoff` runs the three sign-off configurations (the whole circuit, the drawn core and the crossings), and `make crossings` the crossings alone. Rows and parts that are not met or not built yet are listed in signoff/pending with their reasons.
 
 Three targets are too long for CI and are run by hand. `make top-gates` runs the whole circuit with the synthesized search on the kit's transistors at ss_cold and ff_hot. `make rc-extract` extracts the core with wiring resistance and prints each output's source-rail drop. `make layout/bias_core.png` draws the layout plot. `make plot-runs PLOT_RUNS=FOLDER` repeats the datasheet's runs (about an hour), and `make plots PLOT_RUNS=FOLDER MODEL_CALIBRATIONS=FILE` draws its plots in a Python environment of its own with matplotlib, outside CI and outside `make test`.
