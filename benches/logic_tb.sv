@@ -66,8 +66,8 @@ module logic_tb;
     return 63;
   endfunction
 
-  // the model has no probe yet, so in the tracking cases the bench decides instead: a probe reads
-  // the copy held one code up or down, extended in a straight line past either end of the range
+  // in the tracking cases the bench decides instead of the model, so that readings can be forced: a
+  // probe reads the copy held one code up or down, extended in a straight line past either end of the range
   real ripple = 0.0;
   real ripple_frequency = 1e6;
   real ripple_phase = 0.0;

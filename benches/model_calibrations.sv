@@ -1,12 +1,5 @@
 `timescale 1ns / 1ps
 
-// +mode=search: each part calibrates once at the corner's temperature, and the error is read after ready.
-// +mode=sweep: each part calibrates at a random temperature and is then swept to the hottest end, the
-// coldest and back, and its largest error after the first ready is kept (+track=1 or 0).
-// +mode=cycle: each part calibrates at a random temperature with track high, and its code moves are
-// counted over a number of background decisions at steady conditions.
-// +mode=step: one part without mismatch or noise, track high, whose supply steps once; the code is
-// printed at the end.
 module model_calibrations;
 
   localparam real HALF_PERIOD = 25.0;
@@ -112,6 +105,7 @@ module model_calibrations;
     if (probe_clocks == 0 && (error > worst || -error > worst)) worst = error > 0.0 ? error : -error;
   endtask
 
+  // one foreground calibration a part
   task automatic search_parts();
     $fdisplay(file, "calibration,code,error_mv");
     for (int index = 0; index < calibrations; index++) begin
@@ -127,8 +121,9 @@ module model_calibrations;
     end
   endtask
 
-  // the first part's temperature, code and error every 17 clocks with the probes off, for the datasheet; 17 and
-  // not 20, which is one period of the ripple and would read it at one phase
+  // each part swept over temperature after its first ready, its largest error kept; the first part's
+  // temperature, code and error are traced every 17 clocks with the probes off, and not every 20, which
+  // is one period of the ripple and would read it at one phase
   task automatic sweep_parts(real rate, real window);
     real start, moment;
     int moves, trace, step;
@@ -173,6 +168,7 @@ module model_calibrations;
     if (trace != 0) $fclose(trace);
   endtask
 
+  // code moves of each part held at one temperature
   task automatic cycle_parts(int decisions);
     int moves, seen;
     logic [5:0] last;
@@ -195,6 +191,7 @@ module model_calibrations;
     end
   endtask
 
+  // one part without mismatch whose supply steps once
   task automatic step_part(real final_supply, real step_at, real stop_at);
     real changed = 0.0;
     logic [5:0] last;

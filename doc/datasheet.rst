@@ -8,7 +8,7 @@ A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which th
 .. figure:: ../layout/bias_core.png
    :width: 600
 
-   The drawn core (20,018 um2 in the CI run of commit 49386f5), rendered from build/layout/bias_core.gds by layout/render.py.
+   The drawn core (20,018 um2 in run ci-f5b95ea), rendered from build/layout/bias_core.gds by layout/render.py.
 
 Pins
 ----
@@ -189,20 +189,16 @@ Each row below is a row of the sign-off configurations. A figure is the worst ov
 
    * - Run
      - What was run
+   * - ci-f5b95ea
+     - .ci/run on a clean clone of commit f5b95ea on 2026-12-26, which ended with SIGNOFF PASS on all three configurations (37 minutes 10 seconds on 8 cores)
    * - ci
-     - .ci/run on a clean clone of commit 243873f on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (22 minutes on 8 cores)
+     - .ci/run on a clean clone of commit 243873f on 2026-12-25, which ran ``signoff run`` on signoff/skycalbias.toml, signoff/bias_core.toml and signoff/crossings.toml (22 minutes on 8 cores), before the tracking mode was added
    * - drift
      - ``signoff sim doc/plots.toml drift`` at tt, ss_cold and ff_hot, one corner at a time, on 2026-12-25 with the circuits, layout and RTL of commit abb87fb
-   * - ci-49386f5
-     - .ci/run on a clean clone of commit 49386f5 on 2026-12-26, which ended with SIGNOFF PASS on all three configurations (38 minutes 29 seconds on 8 cores)
-   * - model-tt
-     - ``signoff sim signoff/skycalbias.toml model --corner tt`` on 2026-12-26, in a working tree on commit b87b995 with uncommitted changes to the model and its benches
-   * - agreement-tt
-     - ``signoff sim signoff/skycalbias.toml agreement --corner tt`` on 2026-12-26, in the same working tree
    * - ramp-tt
      - ``signoff sim signoff/skycalbias.toml track_ramp --corner tt`` on 2026-12-26, in the same working tree (both slopes)
 
-Locked rows of the whole circuit:
+Locked rows of the whole circuit, with the project's LVS row of the routed search beside the flow rows:
 
 .. list-table::
    :header-rows: 1
@@ -219,133 +215,139 @@ Locked rows of the whole circuit:
      - 1.15 mV (code 26)
      - tt
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - cm_error
      - at most 30 mV
      - 5.34 mV
      - ff_hot
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - cm_error_stretch (stretch)
      - at most 10 mV
      - 1.15 mV
      - tt
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - trim_range
      - 2 to 61
      - 20 to 32
      - ff_hot (20), ss_cold (32)
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - ready_time
      - at most 4 us
      - 2.46 us
      - ff_hot
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - startup (ramps of 1 and 100 us)
      - at most 2%
-     - 0.010%
+     - 0.023%
      - ss_cold, 1 us
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - slice_gain_typ
      - at least 10 dB
      - 15.6 dB
      - tt
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - slice_gain
      - at least 6.5 dB
      - 14.4 dB
      - ff_hot
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - slice_gain_drop_db (goal)
      - at most 3.5 dB
      - 1.2 dB (15.6 less 14.4)
      - tt against ff_hot
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - slice_bw
      - at least 600 MHz
      - 956 MHz
      - ss_cold
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - slice_bw_stretch (stretch)
      - at least 900 MHz
      - 956 MHz
      - ss_cold
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - ripple (10 mV at 1 MHz)
      - at most 0.2%
-     - 0.146%
+     - 0.1125%
      - ss_cold
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - supply_current
      - at most 400 uA
-     - 282 uA
+     - 289 uA
      - tt
      - extracted layout, search synthesized on the kit's transistors
-     - ci
+     - ci-f5b95ea
    * - current_match (30 samples)
      - at most 2%
-     - 0.96%
+     - 0.70% (sample 24)
      - tt
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - cal_yield (1000 calibrations)
      - at least 99% within 45 mV
-     - 100% at every corner (worst error 11.8 mV)
+     - 100% (worst error 11.8 mV, tt)
      - every corner
      - model
-     - ci
+     - ci-f5b95ea
    * - model_agreement
      - at most 1 LSB
      - 0 LSB (codes 26, 32 and 20)
      - every corner
      - model against extracted layout
-     - ci
+     - ci-f5b95ea
    * - logic_bench (failed checks)
      - 0
      - 0 (one listed miss)
      - none
      - RTL around the model
-     - ci
+     - ci-f5b95ea
    * - logic_checks
      - at least 100
-     - 326
+     - 896
      - none
      - RTL around the model
-     - ci
+     - ci-f5b95ea
    * - logic_reset (unknown outputs)
      - 0
      - 0
      - none
      - RTL in Icarus
-     - ci
+     - ci-f5b95ea
    * - flow_setup_slack (5% derate)
      - at least 0 ns
-     - 30.96 ns
+     - 30.4 ns
      - slow
      - routed layout
-     - ci
+     - ci-f5b95ea
    * - flow_hold_slack (5% derate)
      - at least 0 ns
-     - 0.0997 ns
+     - 0.0952 ns
      - fast
      - routed layout
-     - ci
+     - ci-f5b95ea
    * - flow_violations
      - 0
      - 0
      - none
      - routed layout
-     - ci
+     - ci-f5b95ea
+   * - flow_lvs (project row, unmatched nets and devices)
+     - 0
+     - 0 (Netgen: circuits match uniquely, 382 devices and 411 nets on each side)
+     - none
+     - routed layout, extracted by Magic
+     - ci-f5b95ea
 
 Locked row of the drawn core alone:
 
@@ -361,10 +363,10 @@ Locked row of the drawn core alone:
      - Run
    * - core_match (30 samples)
      - at most 2%
-     - 0.96%
+     - 0.69% (sample 24)
      - tt
      - extracted layout
-     - ci
+     - ci-f5b95ea
 
 The project's own rows:
 
@@ -383,55 +385,55 @@ The project's own rows:
      - 108 mV
      - ss_cold
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - bank_margin
      - at least 50 mV
      - 73 mV
      - ss_cold
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - step_settle_one
      - at most 0.1 LSB
-     - 0.047 LSB
+     - 0.033 LSB
      - ss_cold
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - step_settle_eight
      - at most 1 LSB
-     - 0.25 LSB
-     - ss_cold
-     - extracted layout
-     - ci
-   * - slice_cm (30 samples)
-     - at most 30 mV
-     - 23.9 mV
+     - 0.21 LSB
      - tt
      - extracted layout
-     - ci
+     - ci-f5b95ea
+   * - slice_cm (30 samples)
+     - at most 30 mV
+     - 16.0 mV (sample 2)
+     - tt
+     - extracted layout
+     - ci-f5b95ea
    * - comparator_offset
      - within 5 mV
      - -0.44 mV
      - ff_hot
      - schematic
-     - ci
+     - ci-f5b95ea
    * - comparator_sigma (30 samples)
      - sigma at most 5 mV
-     - 2.78 mV
+     - 2.78 mV (2.71 mV at tt)
      - ff_hot (of tt and ff_hot)
      - schematic
-     - ci
+     - ci-f5b95ea
    * - comparator_hysteresis
      - within 1 mV
      - 0.20 mV
      - ss_cold
      - schematic
-     - ci
+     - ci-f5b95ea
    * - comparator_decision
      - at most 10 ns
      - 1.36 ns
      - ss_cold
      - schematic
-     - ci
+     - ci-f5b95ea
 
 The project's rows at the crossings (signoff/crossings.toml), worst over the five crossings unless one is named:
 
@@ -450,67 +452,67 @@ The project's rows at the crossings (signoff/crossings.toml), worst over the fiv
      - -0.49 mV
      - ff_hot_rhigh
      - schematic
-     - ci
+     - ci-f5b95ea
    * - crossing_comparator_decision
      - at most 10 ns
      - 1.48 ns
      - ss_hot
      - schematic
-     - ci
+     - ci-f5b95ea
    * - crossing_comparator_hysteresis
      - within 1 mV
      - 0.29 mV
-     - ss_hot
+     - ss_hot and ff_hot_rhigh
      - schematic
-     - ci
+     - ci-f5b95ea
    * - crossing_tail_margin
      - at least 50 mV
      - 78.9 mV
      - ss_hot
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - crossing_tail_margin_mismatch (30 samples)
      - at least 50 mV
-     - 81.6 mV
+     - 86.1 mV (sample 6)
      - ss_cold_rlow
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - crossing_bank_margin
      - at least 50 mV
      - 68.9 mV
      - ss_cold_rlow
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - crossing_trim_range
      - 2 to 61
      - 12 to 42
-     - every crossing
+     - ss_hot and ff_hot_lowv (12), ff_cold (42)
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - crossing_trim_range_mismatch (30 samples)
      - 2 to 61
-     - 10 to 52
-     - ff_hot_lowv and ff_cold
+     - 10 to 50
+     - ff_hot_lowv (10), ff_cold (50)
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - crossing_startup (ramps of 1 and 100 us)
      - at most 2%
-     - 0.0033%
+     - 0.0071%
      - ss_hot, 1 us
      - extracted layout
-     - ci
+     - ci-f5b95ea
    * - crossing_track_error
      - at most 20 mV
-     - 8.93 mV
+     - 8.93 mV (2.45 mV at ff_hot_lowv)
      - ff_cold (down), of ff_cold and ff_hot_lowv (up)
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
    * - crossing_track_code
      - at most 1 LSB
-     - 1 LSB
+     - 1 LSB (0 at ff_hot_lowv)
      - ff_cold, of ff_cold and ff_hot_lowv
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
 
 The project's tracking rows simulate the whole circuit with the search in RTL through d_cosim, except track_idle, which runs the search synthesized on the kit's transistors. The ramps of track_error and track_code run up and down at 2 mV/us at every corner.
 
@@ -531,51 +533,51 @@ The project's tracking rows simulate the whole circuit with the search in RTL th
      - 0 (18 decisions)
      - every corner
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
    * - track_quiet_pct
      - largest change of any distributed current from its value at the same ripple phase before track rose, after a first-order low-pass at the slice tail's bandwidth
      - at most 0.05%
      - 0.039%
      - ff_hot, with ripple
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
    * - track_error
      - largest replica error from 2/3 vdd with the probe off, from the first background step on, while the supply ramps by 70 mV
      - at most 20 mV
      - 12.65 mV
      - ff_hot, down
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
    * - track_code
      - tracked code at the end of the ramp less the code of a foreground search at the final supply (a restart in the same deck)
      - at most 1 LSB
      - 1 LSB
      - every corner and direction
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
    * - track_step
      - largest excursion of a distributed current or the replica beyond its final value during one-code steps at the carries 15/16, 31/32 and 47/48, up and down, after the same low-pass, in LSB of that step
      - at most 0.5 LSB
      - 0.0007 LSB
      - ss_cold
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
    * - track_idle
      - supply current with track high, averaged over two whole decision periods, distributed currents excluded
      - at most 400 uA
      - 294 uA
      - tt
      - extracted layout, search synthesized on the kit's transistors
-     - ci-49386f5
+     - ci-f5b95ea
    * - track_overlap (30 samples)
      - smallest overlap of the + test at a code and the - test at the next, less that code step, at and beside the three carries, from operating points of the replica output
      - at least 0.2 LSB
-     - 0.72 LSB
+     - 0.72 LSB (sample 15)
      - tt
      - extracted layout
-     - ci-49386f5
+     - ci-f5b95ea
 
-The model's tracking rows below come from working-tree runs at tt, not yet from a CI run.
+The model's tracking rows come from the real-number model (see Calibration yield), characterised at -40, -5, 27 and 105 C and interpolated between those temperatures, so that temperature can move inside one run. Each part also takes the DAC errors of one of 30 copies of the extracted bias_core, run under the seeds of signoff's mismatch samples 1 to 30. The track_model bench gives track_yield and track_cycle, and the agreement bench gives track_agreement.
 
 .. list-table::
    :header-rows: 1
@@ -591,36 +593,38 @@ The model's tracking rows below come from working-tree runs at tt, not yet from 
    * - track_yield (1000 parts)
      - parts with mismatch copies, 10 mV of 1 MHz ripple and noise, each calibrated with track high at a random temperature in -40 to 105 C and swept to 105 C, -40 C and back at 0.2 K/us, whose replica error stays within 30 mV at every clock after the first ready with the probes off
      - at least 99%
-     - 99.9% (worst 30.08 mV)
-     - tt
+     - 99.9% (worst part 30.45 mV, tt)
+     - every corner
      - model
-     - model-tt
+     - ci-f5b95ea
    * - held_yield_pct (printed)
      - the same parts with track low
      - none
-     - 0% (worst 307 mV)
-     - tt
+     - 0% (worst part 326 mV, ff_hot)
+     - every corner
      - model
-     - model-tt
+     - ci-f5b95ea
    * - track_cycle (1000 parts)
      - parts on their DAC copies, with ripple and noise, each held at a random temperature with track high, whose code moves more than once in 2000 background decisions after ready
      - at most 1%
      - 0% (no part moved more than once)
-     - tt
+     - every corner
      - model
-     - model-tt
+     - ci-f5b95ea
    * - track_agreement
      - tracked code of the model less that of the whole circuit, 16 us after a 70 mV supply step with track high, from the same supply
      - at most 1 LSB
-     - 1 LSB (26 to 24 in the model, 26 to 25 on transistors)
-     - tt
+     - 1 LSB at tt (26 to 24 in the model, 26 to 25 on transistors), 0 at ss_cold (32 to 34) and ff_hot (20 to 19)
+     - every corner
      - model against extracted layout
-     - agreement-tt
+     - ci-f5b95ea
 
 Calibration yield
 -----------------
 
-The yield of the calibration comes from a real-number model of the reference, the trim DAC, the replica, the divider and the comparator, run in Verilator against the search's RTL at 20 MHz. At each corner the model bench characterises the blocks on the kit's models (bias_core from its extracted layout, every other block from its schematic), finds the offsets of 30 comparator and 30 divider copies in one deck with the kit's mismatch switched on, estimates the comparator's input-referred noise from .noise, and then runs 1000 calibrations with seeded draws of those offsets and that noise. The noise figure is an estimate, because ngspice has no periodic noise analysis and its integration band is assumed (model/README.md). Run: ci.
+The yield of the calibration comes from a real-number model of the reference, the trim DAC, the replica, the divider and the comparator, run in Verilator against the search's RTL at 20 MHz. At each corner the model bench characterises the blocks on the kit's models (bias_core from its extracted layout, every other block from its schematic). It runs 30 copies of the comparator and 30 of the divider with the kit's mismatch switched on, each copy as an ngspice run of its own under the seed of signoff's mismatch sample of the same number (1 to 30), so the comparator copies are the comparator bench's samples. It estimates the comparator's input-referred noise from .noise and then runs 1000 calibrations with seeded draws of those offsets and that noise. The noise figure is an estimate, because ngspice has no periodic noise analysis and its integration band is assumed (model/README.md).
+
+The table gives run ci-f5b95ea. The calibrations take no DAC errors, which enter the tracking rows through the track_model bench's 30 bias_core copies.
 
 .. list-table::
    :header-rows: 1
@@ -634,33 +638,33 @@ The yield of the calibration comes from a real-number model of the reference, th
      - Worst error
      - Within 45 mV
    * - tt
-     - 1.84 mV
-     - 0.65 mV
-     - 0.23 mV
-     - 26 to 27
-     - 11.8 mV
+     - 2.712 mV
+     - 0.627 mV
+     - 0.230 mV
+     - 25 to 27
+     - 11.80 mV
      - 100%
    * - ss_cold
-     - 1.79 mV
-     - 0.59 mV
-     - 0.20 mV
-     - 32 to 33
-     - 6.3 mV
+     - 2.613 mV
+     - 0.566 mV
+     - 0.202 mV
+     - 31 to 33
+     - 11.27 mV
      - 100%
    * - ff_hot
-     - 1.87 mV
-     - 0.72 mV
-     - 0.26 mV
+     - 2.771 mV
+     - 0.690 mV
+     - 0.264 mV
      - 19 to 20
-     - 9.5 mV
+     - 9.46 mV
      - 100%
 
-The comparator's own mismatch samples give a larger sigma (2.57 mV over 100 samples at tt) than the 30 copies of the model bench, and the cause of the difference is not known. With the budget's 5 mV comparator sigma, 3 mV divider sigma and 1 mV of noise, all 1000 calibrations at tt still lie within 45 mV, the worst at 23.1 mV (the model bench's calibrations run by hand at tt on 2026-12-25). With no offset and no noise, the model's code equals the code of the whole circuit on transistors at every corner (model_agreement).
+The model's comparator sigma matches the comparator bench's under the same seeds, 2.712 mV against 2.710 mV at tt and 2.771 mV against 2.785 mV at ff_hot, and each copy's offset lies within 0.049 mV (tt) and 0.098 mV (ff_hot) of its sample's. A sigma from 30 samples still carries about 0.3 mV of sampling error. With the budget's 5 mV comparator sigma, 3 mV divider sigma and 1 mV of noise, all 1000 calibrations at tt still lie within 45 mV, the worst at 23.1 mV (the model bench's calibrations run by hand at tt on 2026-12-25, on the model of that day, and not repeated since). With no offset and no noise, the model's code equals the code of the whole circuit on transistors at every corner (model_agreement).
 
 Search logic
 ------------
 
-The search's RTL (rtl/cal_search.sv) runs in a self-checking testbench around the model with the characterised typical parameters (benches/logic_tb.sv, 326 checks in run ci). It covers crossings at codes 0, 1, 7, 8, 9, 55, 56, 57, 62 and 63, a comparator stuck high and stuck low, noisy decisions, a restart in each phase and after ready, a reset glitch, a reference rising at time constants of 0.2 to 2 us, and a 100 us supply ramp followed by a restart. Every search is checked for ready after the last decision and after two clocks of the half cell off, for a code frozen while ready is high, and for ready within the clock budget. One case is a listed miss: with a reference rising at a 2 us time constant the code ends two above the crossing of the current at the last decision, because the current still moves about two codes between the last two decisions. The reference of this design settles within 0.8 us of the supply ramp (startup row). An Icarus reset test holds cmp and restart unknown until reset releases and finds no unknown output after it. The search routes through the kit's OpenROAD flow on sky130_fd_sc_hd at 20 MHz with the slow and fast corners and a 5% derate, and the transistor netlist of the idle bench is synthesized with the same cell exclusions as the flow.
+The search's RTL (rtl/cal_search.sv) runs in a self-checking testbench around the model with the characterised typical parameters (benches/logic_tb.sv, 896 checks in run ci-f5b95ea). It covers crossings at codes 0, 1, 7, 8, 9, 55, 56, 57, 62 and 63, a comparator stuck high and stuck low, noisy decisions, a restart in each phase and after ready, a reset glitch, a reference rising at time constants of 0.2 to 2 us, and a 100 us supply ramp followed by a restart. Every search is checked for ready after the last decision and after two clocks of the half cell off, for a code frozen while ready is high, and for ready within the clock budget. The tracking cases hold the crossing at several points within the band at codes 12, 26 and 42, move it, ramp it, feed wrong decisions short of the threshold, add supply ripple of 1 to 5 MHz with the crossing inside and outside the band, and drive the code into the clamps at 0 and 63. They also raise track in each phase of the search, drop it or apply restart or rst_n in each clock of a decision, and toggle it every clock and every third clock. One case is a listed miss: with a reference rising at a 2 us time constant the code ends two above the crossing of the current at the last decision, because the current still moves about two codes between the last two decisions. The reference of this design settles within 0.8 us of the supply ramp (startup row). An Icarus reset test holds cmp and restart unknown until reset releases and finds no unknown output after it. The search routes through the kit's OpenROAD flow on sky130_fd_sc_hd at 20 MHz with the slow and fast corners and a 5% derate. The flow bench then writes the routed netlist with power pins, extracts the routed GDS with Magic and compares the two with Netgen (flow_lvs), because the flow's own LVS target does not run with the installed tools. The transistor netlist of the idle bench is synthesized with the same cell exclusions as the flow.
 
 Temperature drift
 -----------------
@@ -696,14 +700,14 @@ With track low the code is held after calibration. The replica error then falls 
      - 83.1 C (21.9 K)
      - not left up to 105 C
 
-With track high the code follows the crossing, and in the model the window holds over the whole range of -40 to 105 C for all but one part in 1000. Of 1000 modelled parts at tt, each swept from its calibration temperature to 105 C, to -40 C and back as in track_yield, 99.9% stayed within 30 mV with tracking (track_yield_pct), the worst at 30.08 mV (track_worst_mv). With track low none of the same parts did (held_yield_pct of 0%), and the worst reached 307 mV (held_worst_mv). These figures come from the model (run model-tt), because ngspice cannot move temperature within one transient. The transistor benches of the tracking mode move the supply instead, which moves the crossing in the same way.
+With track high the code follows the crossing, and in the model the window holds over the whole range of -40 to 105 C for all but one part in 1000 at each corner. Of 1000 modelled parts at each of tt, ss_cold and ff_hot, each swept from its calibration temperature to 105 C, to -40 C and back as in track_yield, 99.9% stayed within 30 mV with tracking (track_yield_pct), and the one part outside reached 30.45, 30.36 and 30.16 mV (track_worst_mv). With track low none of the same parts did (held_yield_pct of 0%), and the worst reached 306, 276 and 326 mV (held_worst_mv). These figures come from the model (run ci-f5b95ea), because ngspice cannot move temperature within one transient. The transistor benches of the tracking mode move the supply instead, which moves the crossing in the same way.
 
-The drift bench (benches/drift.sp) calibrates the whole circuit at the corner's own temperature by the same search on DC operating points as the calibrated bench, holds the code with the half cell off, and sweeps temperature from -40 to 105 C in steps of 0.5 K with every other corner setting held. The error is the replica output from two thirds of the supply, with mismatch and comparator offset excluded. bias_core is simulated from its extracted layout and every other block from its schematic. The figures come from the drift runs of 2026-12-25 (``signoff sim doc/plots.toml drift --corner CORNER``, one corner at a time), and the drift is the slope over 5 K on each side of the temperature of calibration.
+The drift bench (benches/drift.sp) calibrates the whole circuit at the corner's own temperature by the same search on DC operating points as the calibrated bench, holds the code with the half cell off, and sweeps temperature from -40 to 105 C in steps of 0.5 K with every other corner setting held. The error is the replica output from two thirds of the supply, with mismatch and comparator offset excluded. bias_core is simulated from its extracted layout and every other block from its schematic. The figures come from the drift runs of 2026-12-25 (``signoff sim doc/plots.toml drift --corner CORNER``, one corner at a time), which CI does not repeat, and the drift is the slope over 5 K on each side of the temperature of calibration.
 
 Plots
 -----
 
-The plots are drawn by doc/plots.py from the runs named in each caption. The trace is the top bench's, the gain curves the calibrated bench's and the spread the bank_match bench's, as CI runs them. The tracking plots come from the model bench and the track_ramp bench at tt. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs and the drift runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib.
+The plots are drawn by doc/plots.py from the runs named in each caption. The trace is the top bench's, the gain curves the calibrated bench's and the spread the bank_match bench's, as CI runs them. The tracking plots come from the model's temperature sweep and the track_ramp bench at tt. The temperature plot was redrawn from run ci-f5b95ea. The trace, gain, spread and error plots show run ci, which predates the tracking mode and the layout changes that came with it, so the spread and the model's errors in their captions differ from the rows above. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs (the temperature sweep now in the track_model bench) and the drift runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib, the error plot from the calibrations.csv named by MODEL_CALIBRATIONS.
 
 .. figure:: trace.png
    :width: 600
@@ -728,12 +732,12 @@ The plots are drawn by doc/plots.py from the runs named in each caption. The tra
 .. figure:: model_errors.png
    :width: 600
 
-   Final replica error of the model's 1000 calibrations at tt, each with a seeded draw of comparator and divider offset and a fresh noise draw at every decision, with the window of cal_yield dashed. The error takes one value a code, -0.5 mV at code 26 (993 calibrations) and -11.8 mV at code 27 (7). Source: the real-number model with parameters characterised from the extracted bias_core and the other blocks' schematics. Run: ci (calibrations.csv of the model bench at tt).
+   Final replica error of the model's 1000 calibrations at tt, each with a seeded draw of comparator and divider offset and a fresh noise draw at every decision, with the window of cal_yield dashed. The error takes one value a code, -0.5 mV at code 26 (993 calibrations) and -11.8 mV at code 27 (7). In that run the comparator copies were 30 in one deck under seed 1 (sigma 1.84 mV), and the calibrations took no DAC errors. Source: the real-number model with parameters characterised from the extracted bias_core and the other blocks' schematics. Run: ci (calibrations.csv of the model bench at tt).
 
 .. figure:: tracking_temperature.png
    :width: 600
 
-   Replica error against temperature of one modelled part at tt (the first of track_yield's 1000), calibrated at 30.8 C with code 24 and then swept to 105 C, to -40 C and back at 0.2 K/us with 10 mV of 1 MHz ripple, once with track high and once with track low. The dashed lines are the 30 mV window. With track high the code runs from 35 at -40 C to 15 at 105 C and the plotted error stays within -10.3 to 20.7 mV. With track low the code stays at 24 and the error leaves the window below 15.3 C and above 51.8 C. The traces hold one point every 20 clocks with the probes off. That interval is one ripple period, so the traces show the ripple at a single phase, and the part's largest error at any clock with the probes off was 28.5 mV. Source: the real-number model with parameters characterised from the extracted bias_core and the other blocks' schematics. Run: model-tt (track_trace.csv and held_trace.csv).
+   Replica error against temperature of one modelled part at tt (the first of track_yield's 1000), calibrated at 30.8 C with code 24 and then swept to 105 C, to -40 C and back at 0.2 K/us with 10 mV of 1 MHz ripple, once with track high and once with track low. The dashed lines are the 30 mV window. With track high the code runs from 35 at -40 C to 15 at 105 C and the plotted error stays within -10.0 to 25.7 mV, and the part's largest error at any clock with the probes off is 28.4 mV. With track low the code stays at 24 and the error lies outside the window below about 15.8 C and above about 54.9 C. The traces hold one point every 17 clocks with the probes off. Source: the real-number model with parameters characterised from the extracted bias_core and the other blocks' schematics. Run: ci-f5b95ea (track_trace.csv and held_trace.csv of the track_model bench at tt).
 
 .. figure:: tracking_ramp.png
    :width: 600

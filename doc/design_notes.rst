@@ -229,6 +229,8 @@ With the dump diodes, KLU in the idle deck, and the whole circuit on six cores b
 
 A second clean-clone run, of commit ad0e71f (comments and docs changed since 49386f5), took 36 minutes 36 seconds with the same figures and SIGNOFF PASS on all three configurations: the whole-circuit lane 2186 s and the crossings and the core 1753 s. It ran without a copy of the locked files beside the clone, so its lock checks were not applicable.
 
+With the tracking model and the routed search's LVS, a run of .ci/run on a clean clone (2026-12-26, commit 6520b0b, 8 cores, with the model bench run at the five crossings beside it for about 30 minutes) took 47 minutes 0 seconds and ended with SIGNOFF PASS on all three configurations. Its whole-circuit lane took 2807 s, of which the faults took 503 s, led by the model fault, because the model bench then carried the tracking model (four temperatures and 30 DAC copies) and the fault reruns it at every corner. With the tracking model moved into a bench of its own (track_model), a run on a clean clone of commit f5b95ea (8 cores, nothing else running) took 37 minutes 10 seconds with the same figures and SIGNOFF PASS on all three configurations: the whole-circuit lane 2221 s (faults 127 s), and the crossings and the core 1841 s. Alone with ``signoff sim`` at tt, the model bench took about 40 s of simulation, the track_model bench 3 minutes 16 s and the agreement bench 3 minutes 10 s. The agreement bench's supply step deck ran 183 s on SPARSE and had not ended after 5 minutes on KLU, and track_ramp at tt took 5 minutes 19 s on KLU with the figures it gives on SPARSE, so neither deck takes KLU.
+
 Open items
 ----------
 

@@ -52,7 +52,7 @@ The calibration yield and the tracking mode's behaviour over temperature come fr
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 49386f5 on 2026-12-26, which took 38 minutes 29 seconds on 8 cores and ended with SIGNOFF PASS on all three configurations (build/signoff/NAME/spec/table.md of a CI run holds each configuration's table). The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
+Every figure below comes from one run of .ci/run on a clean clone of commit f5b95ea on 2026-12-26, which took 37 minutes 10 seconds on 8 cores and ended with SIGNOFF PASS on all three configurations (build/signoff/NAME/spec/table.md of a CI run holds each configuration's table). The whole-circuit rows simulate the extracted core (capacitance only) with every other block from its schematic, and the core rows simulate the extracted core alone. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -76,7 +76,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 4938
 | step_settle_eight, eight-code step after two clocks (project row) | at most 1 LSB | 0.21 LSB (tt) | extracted core |
 | slice_cm, 30 samples at tt (project row) | at most 30 mV | 16.0 mV | extracted core |
 | comparator_offset (project row) | within 5 mV | -0.44 mV (ff_hot) | schematic |
-| comparator_sigma, 30 samples at tt and ff_hot (project row) | at most 5 mV | 2.78 mV (ff_hot) | schematic |
+| comparator_sigma, 30 samples at tt and ff_hot (project row) | at most 5 mV | 2.78 mV (ff_hot), 2.71 mV (tt) | schematic |
 | comparator_hysteresis (project row) | within 1 mV | 0.20 mV (ss_cold) | schematic |
 | comparator_decision (project row) | at most 10 ns | 1.36 ns (ss_cold) | schematic |
 | cal_yield, 1000 modelled calibrations within 45 mV | at least 99% | 100% at every corner (worst error 11.8 mV, tt) | model |
@@ -87,10 +87,11 @@ Every figure below comes from one run of .ci/run on a clean clone of commit 4938
 | flow_setup_slack, slow and fast with 5% derate | at least 0 ns | 30.4 ns (slow) | routed search |
 | flow_hold_slack, slow and fast with 5% derate | at least 0 ns | 0.095 ns (fast) | routed search |
 | flow_violations, routing and antenna | 0 | 0 | routed search |
+| flow_lvs, unmatched nets and devices of the routed GDS against the netlist with power pins (project row) | 0 | 0 (Netgen: circuits match uniquely) | routed search, extracted by Magic |
 
-The core is 20,018 um2, with no violation in signoff's DRC check and an LVS match (222 devices and 22 ports), and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault, the model fault (one divider unit drawn 127 um long instead of 172 um, which takes cal_yield to 0 to 0.3%) and the two logic faults (the fine walk's direction swapped, and the tracking threshold at one, which failed 71 checks in a run on a patched copy) are caught too.
+The core is 20,018 um2, with no violation in signoff's DRC check and an LVS match (222 devices and 22 ports), and the planted layout fault (one output's cascode drains strapped to its neighbour's) fails LVS as it should. The start-up fault, the model fault (one divider unit drawn 127 um long instead of 172 um, which takes cal_yield to 0 to 2.6%) and the two logic faults (the fine walk's direction swapped, and the tracking threshold at one, which failed 71 checks in a run on a patched copy) are caught too.
 
-The tracking mode's rows are the project's own. They come from the same run, on the extracted core with the search as RTL through d_cosim (the idle bench with the search synthesized on the kit's transistors).
+The tracking mode's rows are the project's own. They come from the same run, on the extracted core with the search as RTL through d_cosim (the idle bench with the search synthesized on the kit's transistors), except the model's rows.
 
 | Tracking row | Limit | Figure | Source |
 |---|---|---|---|
@@ -103,6 +104,9 @@ The tracking mode's rows are the project's own. They come from the same run, on 
 | track_overlap, band overlap at the carries, 30 mismatch samples at tt | at least 0.2 LSB | 0.72 LSB (worst sample) | extracted core |
 | crossing_track_error at ff_hot_lowv (up) and ff_cold (down) | at most 20 mV | 8.93 mV (ff_cold), 2.45 mV (ff_hot_lowv) | extracted core |
 | crossing_track_code at ff_hot_lowv and ff_cold | at most 1 LSB | 1 (ff_cold), 0 (ff_hot_lowv) | extracted core |
+| track_yield, 1000 parts with mismatch, ripple and noise, calibrated at a random temperature and swept to 105 C, -40 C and back, within 30 mV at every clock | at least 99% | 99.9% at every corner (worst 30.45 mV, tt); with track low 0% (worst 276 to 326 mV) | model |
+| track_cycle, 1000 parts on their DAC copies held at a random temperature, code moving more than once in 2000 decisions | at most 1% | 0% (at most one move) | model |
+| track_agreement, tracked code of the model less the transistors' after a 70 mV supply step | at most 1 LSB | 1 (tt: 24 against 25), 0 (ss_cold, ff_hot) | model, extracted core |
 
 The tracked code ends one code from the foreground search's code at every corner of the ramps, which is the band's own width: the tracker steps only when the crossing has passed the next code, while the search rounds to the nearest code. With ripple, the code did not move in 18 decisions at any corner. The largest filtered change of a distributed current comes from a step common to all eight outputs when the - probe turns off. A tracking step does not overshoot because each bit parks in a diode of its own at isum's voltage (the core's description above). The same bench also prints the largest move the wrong way at the start of a step, which no row holds: 0.45 LSB at ss_cold from 31 to 32 in the same run, against 1.18 LSB before the dump diodes.
 
