@@ -1,8 +1,6 @@
-import csv
-import math
 from pathlib import Path
 
-from measure.model_yield import read_calibrations
+from measure.model_yield import read_calibrations, read_records
 from measure.tracking import CODE_BITS, average, interpolate, probe_edges
 from measure.waveform import MeasureError, crossings, read_table
 
@@ -130,31 +128,11 @@ def inside_pct(errors, window_mv):
 
 def sweep_trace(path):
     """Temperature in C, code and replica error in mV of the model's traced part, from its CSV file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != SWEEP_COLUMNS:
-        raise MeasureError(f"{path}: the header is not {','.join(SWEEP_COLUMNS)}")
-    if len(rows) < 3:
+    records = read_records(path, SWEEP_COLUMNS)
+    if len(records) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
-    temperatures, codes, errors = [], [], []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 3:
-            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected 3")
-        try:
-            temperature, code, error = float(row[0]), int(row[1]), float(row[2])
-        except ValueError as problem:
-            raise MeasureError(f"{path}:{number}: {problem}") from None
-        if not (math.isfinite(temperature) and math.isfinite(error)):
-            raise MeasureError(f"{path}:{number}: value not finite")
-        if not 0 <= code <= 63:
-            raise MeasureError(f"{path}:{number}: code {code} outside 0 to 63")
-        temperatures.append(temperature)
-        codes.append(code)
-        errors.append(error)
-    return temperatures, codes, errors
+    return ([record["temperature_c"] for record in records], [record["code"] for record in records],
+            [record["error_mv"] for record in records])
 
 
 def ramp_trace(path, period=50e-9, first_edge=5e-9, window=25e-9):

@@ -32,17 +32,20 @@ def mismatch_header(text, sample):
     return seed.sub(rf"\g<1>{sample}", switch.sub(".param MC_MM_SWITCH=1", text))
 
 
-def reference(supply_sweep):
-    """Reference current at the corner's supply, the middle of the sweep, and its relative slope against the
-    supply."""
-    volts, amps = supply_sweep["supply"], supply_sweep["reference"]
+def supply_slope(volts, values, name):
+    """Middle value of a sweep of the supply 50 mV each way and its relative slope against the supply."""
     if len(volts) != 3 or volts[-1] - volts[0] < 1e-3:
-        raise MeasureError("the supply sweep has not three points across a span")
-    current, supply = amps[1], volts[1]
-    if current <= 0:
-        raise MeasureError(f"the reference gives {current:g} A")
-    slope = (amps[-1] - amps[0]) / (volts[-1] - volts[0])
-    return current, supply, slope / current
+        raise MeasureError(f"the {name}'s supply sweep has not three points across a span")
+    if values[1] <= 0:
+        raise MeasureError(f"the {name} reads {values[1]:g} at the corner's supply")
+    return values[1], (values[-1] - values[0]) / (volts[-1] - volts[0]) / values[1]
+
+
+def reference(supply_sweep):
+    """Reference current at the corner's supply, the middle of the sweep, the supply there, and the current's
+    relative slope against the supply."""
+    current, sensitivity = supply_slope(supply_sweep["supply"], supply_sweep["reference"], "reference")
+    return current, supply_sweep["supply"][1], sensitivity
 
 
 def whole_codes(table):
@@ -125,6 +128,14 @@ def crossing(table):
     raise MeasureError("the replica output never crosses the tap in the current sweep")
 
 
+def at_crossing(table, values):
+    """values of a sweep with the replica's feed currents, interpolated at the crossing of table."""
+    index, share, _, _ = crossing(table)
+    if len(values) != len(table["replica"]):
+        raise MeasureError("a replica sweep has not the points of the plain one")
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
 def replica(table):
     """Replica drop against its current, fitted over the currents within 150 mV of the crossing with the tap,
     and the feed voltage at that crossing."""
@@ -138,38 +149,26 @@ def replica(table):
 def replica_supply_slope(table, low, high):
     """Supply at the crossing, and the change of the replica's drop per volt of supply at the crossing's feed
     current, from sweeps of the same feed currents at a lower and a higher supply."""
-    index, share, _, _ = crossing(table)
-
-    def at_crossing(values):
-        return values[index - 1] + share * (values[index] - values[index - 1])
-
-    for sweep in (low, high):
-        if len(sweep["replica"]) != len(table["replica"]):
-            raise MeasureError("a replica sweep at another supply has not the points of the plain one")
-    drops = [at_crossing([rail - value for rail, value in zip(sweep["supply"], sweep["replica"])])
+    drops = [at_crossing(table, [rail - value for rail, value in zip(sweep["supply"], sweep["replica"])])
              for sweep in (low, high)]
-    span = at_crossing(high["supply"]) - at_crossing(low["supply"])
+    span = at_crossing(table, high["supply"]) - at_crossing(table, low["supply"])
     if span < 1e-3:
         raise MeasureError("the replica's supply sweeps have no span")
-    return at_crossing(table["supply"]), (drops[1] - drops[0]) / span
+    return at_crossing(table, table["supply"]), (drops[1] - drops[0]) / span
 
 
 def dac_supply_sensitivity(table):
     """Relative slope of the trim current over the reference against the supply, at one code."""
-    volts = table["supply"]
     gains = [trimmed / reference for trimmed, reference in zip(table["trimmed"], table["reference"])]
-    if len(volts) != 3 or volts[-1] - volts[0] < 1e-3:
-        raise MeasureError("the trim current's supply sweep has not three points across a span")
-    return (gains[-1] - gains[0]) / (volts[-1] - volts[0]) / gains[1]
+    return supply_slope(table["supply"], gains, "trim current")[1]
 
 
 def probe_resistance(table, probed, probe_current):
     """Added drop of the replica output over the current sunk there by the + probe, at the crossing."""
-    index, share, _, _ = crossing(table)
     if len(probed["replica"]) != len(table["replica"]):
         raise MeasureError("the probed replica sweep has not the points of the plain one")
     added = [plain - low for plain, low in zip(table["replica"], probed["replica"])]
-    resistance = (added[index - 1] + share * (added[index] - added[index - 1])) / probe_current
+    resistance = at_crossing(table, added) / probe_current
     if resistance <= 0:
         raise MeasureError("the probe's sink does not pull the replica output down")
     return resistance

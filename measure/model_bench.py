@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,7 +22,6 @@ TOP_STOP = 4.2e-6
 TEMPERATURES = (-40.0, -5.0, 27.0, 105.0)
 DAC_COPIES = 30
 WORKERS = 2
-LINKING = threading.Lock()
 
 # tracking: 10 mV of 1 MHz ripple, a sweep at 0.2 K/us (one code in about 30 us, against about 3.4 us for a
 # tracking step), the window of track_yield, and the decisions a part is held for in track_cycle
@@ -78,26 +76,6 @@ def spice(deck):
         if re.match(r"\s*error\b", line, re.IGNORECASE) or "no such vector" in line or "no such variable" in line:
             raise MeasureError(f"{deck.name}: {line.strip()}")
     return text
-
-
-def parallel(*jobs):
-    """Runs each job in a thread of its own and returns their results; the first failure raises."""
-    results, failures = [None] * len(jobs), []
-
-    def work(index, job):
-        try:
-            results[index] = job()
-        except Exception as error:
-            failures.append(error)
-
-    threads = [threading.Thread(target=work, args=(index, job)) for index, job in enumerate(jobs)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if failures:
-        raise failures[0]
-    return results
 
 
 def build_model(folder):
@@ -203,25 +181,44 @@ def print_spread(offsets, divider_offsets, noise, replica_worst):
             "noise": total_noise}
 
 
+def prepare(run, temperatures, dac_copy_count=0):
+    """Parameters at the given temperatures, the comparator and divider spread with the noise, the built model, and
+    the DAC copies' errors when asked for, written to dac_copies.txt."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        at_corner = pool.submit(characterise, run, run.temperature)
+        comparator_copies = pool.submit(mismatch, run)
+        others = {temperature: pool.submit(characterise, run, temperature)
+                  for temperature in temperatures if temperature != run.temperature}
+        noise = pool.submit(noise_estimate, run)
+        building = pool.submit(build_model, run.folder)
+        values, replica_worst, feed = at_corner.result()
+        copies = [pool.submit(dac_copy, run, sample, values["reference_current"], feed)
+                  for sample in range(1, dac_copy_count + 1)]
+
+        sets = {run.temperature: values}
+        sets.update({temperature: job.result()[0] for temperature, job in others.items()})
+        parameters = run.folder / "model_parameters.txt"
+        characterisation.write_parameters(parameters, sorted(sets.items()), run.corner)
+        offsets, divider_offsets = comparator_copies.result()
+        spread = print_spread(offsets, divider_offsets, noise.result(), replica_worst)
+        binary = building.result()
+        terms = [job.result() for job in copies]
+    settings = dict(spread, model=parameters, vdd=run.vdd, temperature=run.temperature, calibrations=CALIBRATIONS)
+    if terms:
+        table, means = dac_copies.errors(terms)
+        settings["copies"] = run.folder / "dac_copies.txt"
+        dac_copies.write_copies(settings["copies"], table)
+        print(f"dac_copies = {len(table)}")
+        print(f"dac_carry_sigma_lsb = {dac_copies.carry_sigma_lsb(table, means):.3f}")
+    return binary, settings
+
+
 def model_bench():
     """cal_yield: the blocks at the corner's temperature, the comparator and divider copies, and 1000 foreground
     calibrations."""
     run = Run()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        at_corner = pool.submit(characterise, run, run.temperature)
-        comparator_copies = pool.submit(mismatch, run)
-        noise = pool.submit(noise_estimate, run)
-        building = pool.submit(build_model, run.folder)
-        values, replica_worst, _ = at_corner.result()
-        parameters = run.folder / "model_parameters.txt"
-        characterisation.write_parameters(parameters, [(run.temperature, values)], run.corner)
-        offsets, divider_offsets = comparator_copies.result()
-        spread = print_spread(offsets, divider_offsets, noise.result(), replica_worst)
-        binary = building.result()
-
-    settings = dict(spread, model=parameters, vdd=run.vdd, temperature=run.temperature, calibrations=CALIBRATIONS,
-                    mode="search", ripple=0.0, track=0)
-    csv, log = run_model(binary, run.folder, "calibrations", settings)
+    binary, common = prepare(run, [run.temperature])
+    csv, log = run_model(binary, run.folder, "calibrations", dict(common, mode="search", ripple=0.0, track=0))
     records = read_calibrations(csv)
     yield_pct, worst = calibration_yield(records, CALIBRATIONS)
     passed(log, "calibrations", round(yield_pct * CALIBRATIONS / 100))
@@ -236,34 +233,8 @@ def tracking_bench():
     """track_yield and track_cycle: the blocks at four temperatures, the comparator, divider and DAC copies, and
     1000 parts swept over temperature with track high and low, and 1000 held with track high."""
     run = Run()
-    temperatures = sorted(set(TEMPERATURES) | {run.temperature})
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        at_corner = pool.submit(characterise, run, run.temperature)
-        comparator_copies = pool.submit(mismatch, run)
-        others = {temperature: pool.submit(characterise, run, temperature)
-                  for temperature in temperatures if temperature != run.temperature}
-        noise = pool.submit(noise_estimate, run)
-        building = pool.submit(build_model, run.folder)
-        values, replica_worst, feed = at_corner.result()
-        copies = [pool.submit(dac_copy, run, sample, values["reference_current"], feed)
-                  for sample in range(1, DAC_COPIES + 1)]
-
-        sets = {run.temperature: values}
-        sets.update({temperature: job.result()[0] for temperature, job in others.items()})
-        parameters = run.folder / "model_parameters.txt"
-        characterisation.write_parameters(parameters, sorted(sets.items()), run.corner)
-        offsets, divider_offsets = comparator_copies.result()
-        spread = print_spread(offsets, divider_offsets, noise.result(), replica_worst)
-        binary = building.result()
-        table, means = dac_copies.errors([job.result() for job in copies])
-    copies_path = run.folder / "dac_copies.txt"
-    dac_copies.write_copies(copies_path, table)
-    print(f"dac_copies = {len(table)}")
-    print(f"dac_carry_sigma_lsb = {dac_copies.carry_sigma_lsb(table, means):.3f}")
-
-    common = dict(spread, model=parameters, copies=copies_path, vdd=run.vdd, temperature=run.temperature,
-                  calibrations=CALIBRATIONS, ripple=RIPPLE)
+    binary, common = prepare(run, sorted(set(TEMPERATURES) | {run.temperature}), DAC_COPIES)
+    common["ripple"] = RIPPLE
     runs = {
         "track_sweep": dict(common, mode="sweep", track=1, rate=SWEEP_RATE, window=TRACK_WINDOW,
                             trace=run.folder / "track_trace.csv"),
@@ -291,15 +262,14 @@ def tracking_bench():
     print(f"cycle_pct = {share:.1f}")
 
 
-def transistor_code(run):
+def transistor_code(run, link):
     """Final code of the whole circuit's first search, from a copy of the top deck that stops after it."""
     text = (ROOT / "benches" / "top.sp").read_text()
     if ".control" not in text:
         raise MeasureError("the top deck has no .control block")
     title, _, body = text[: text.index(".control")].partition("\n")
 
-    link = link_search(run)
-    body = body.replace("$ROOT/build/rtl/cal_search_cosim.vvp", link.name).replace("$ROOT", str(ROOT))
+    body = linked(body, link)
     moment = TOP_STOP - 0.1e-6
     deck = "".join([
         title + "\n",
@@ -342,27 +312,22 @@ def link_search(run):
     if not search.is_file():
         raise MeasureError(f"{search}: no such file; make builds it")
     link = run.folder / "cal_search_cosim.vvp"
-    with LINKING:
-        if not link.is_symlink():
-            link.symlink_to(search)
+    link.unlink(missing_ok=True)
+    link.symlink_to(search)
     return link
 
 
-def cosim_deck(run, name):
-    """A deck of the project's that runs the search through d_cosim, with the corner's header and cells, ready to
-    run in the run folder."""
-    link = link_search(run)
-    text = characterisation.assemble(ROOT / "benches" / name, run.header, run.netlist)
+def linked(text, link):
+    """A deck's text with the search's path at its link and the project's root written out."""
     if "$ROOT/build/rtl/cal_search_cosim.vvp" not in text:
-        raise MeasureError(f"{name} does not run the search through d_cosim")
-    text = text.replace("$ROOT/build/rtl/cal_search_cosim.vvp", link.name).replace("$ROOT", str(ROOT))
-    return run.deck(name, text)
+        raise MeasureError("the deck does not run the search through d_cosim")
+    return text.replace("$ROOT/build/rtl/cal_search_cosim.vvp", link.name).replace("$ROOT", str(ROOT))
 
 
-def transistor_step(run):
+def transistor_step(run, link):
     """Codes of the whole circuit on transistors at ready and after its supply step, with track high."""
-    deck = cosim_deck(run, "agreement_step.sp")
-    spice(deck)
+    text = characterisation.assemble(ROOT / "benches" / "agreement_step.sp", run.header, run.netlist)
+    spice(run.deck("agreement_step.sp", linked(text, link)))
     table = read_table(run.folder / "agreement_step.txt")
     ready, ready_code, final_code, last_move = tracking.step_figures(table)
     supply = table["v(vdd)"]
@@ -387,8 +352,10 @@ def agreement_bench():
         csv, _ = run_model(binary, run.folder, "agreement", dict(common, mode="search", track=0))
         return binary, common, read_calibrations(csv)[0]
 
-    transistors, step, (binary, common, (_, model_code, model_error)) = parallel(
-        lambda: transistor_code(run), lambda: transistor_step(run), model)
+    link = link_search(run)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(transistor_code, run, link), pool.submit(transistor_step, run, link), pool.submit(model)]
+        transistors, step, (binary, common, (_, model_code, model_error)) = [job.result() for job in jobs]
     print(f"transistor_code = {transistors}")
     print(f"model_code = {model_code}")
     print(f"model_error_mv = {model_error:.3f}")

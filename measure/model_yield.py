@@ -7,53 +7,9 @@ from .waveform import MeasureError
 WINDOW_MV = 45.0
 
 
-def read_calibrations(path):
-    """Rows (calibration, code, error_mv) of a calibrations.csv whose header is calibration,code,error_mv."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != ["calibration", "code", "error_mv"]:
-        raise MeasureError(f"{path}: the header is not calibration,code,error_mv")
-    records = []
-    seen = set()
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 3:
-            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected 3")
-        try:
-            records.append((int(row[0]), int(row[1]), float(row[2])))
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-        calibration, code, error = records[-1]
-        if not 0 <= code <= 63:
-            raise MeasureError(f"{path}:{number}: code {code} outside 0 to 63")
-        if not math.isfinite(error):
-            raise MeasureError(f"{path}:{number}: error not finite")
-        if calibration in seen:
-            raise MeasureError(f"{path}:{number}: calibration {calibration} repeated")
-        seen.add(calibration)
-    return records
-
-
-def calibration_yield(records, expected, window_mv=WINDOW_MV):
-    """Share in percent of calibrations whose error lies within the window, and the largest error in mV."""
-    if len(records) != expected:
-        raise MeasureError(f"{len(records)} calibrations, expected {expected}")
-    if [index for index, _, _ in records] != list(range(expected)):
-        raise MeasureError("the calibrations are not numbered 0 onwards")
-    errors = [abs(error) for _, _, error in records]
-    passed = sum(error <= window_mv for error in errors)
-    return 100.0 * passed / expected, max(errors)
-
-
-SWEEP_HEADER = ["calibration", "start_c", "ready_code", "final_code", "moves", "worst_mv"]
-CYCLE_HEADER = ["calibration", "temperature_c", "code", "moves"]
-
-
-def read_parts(path, header, expected):
-    """Rows of a part table written by the model's sweep or cycle mode, numbered 0 onwards, with whole numbers
-    in the fields whose names end in code or moves."""
+def read_records(path, header):
+    """Rows of a table that the model writes, as dicts keyed by its header, with whole numbers in the fields named
+    calibration or ending in code or moves and finite reals in the rest."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -74,7 +30,39 @@ def read_parts(path, header, expected):
                 raise MeasureError(f"{path}:{number}: {name} {field!r} is not a number") from None
             if not math.isfinite(record[name]):
                 raise MeasureError(f"{path}:{number}: {name} not finite")
+        if not 0 <= record.get("code", 0) <= 63:
+            raise MeasureError(f"{path}:{number}: code {record['code']} outside 0 to 63")
         records.append(record)
+    return records
+
+
+def read_calibrations(path):
+    """Rows (calibration, code, error_mv) of a calibrations.csv whose header is calibration,code,error_mv."""
+    records = read_records(path, ["calibration", "code", "error_mv"])
+    calibrations = [record["calibration"] for record in records]
+    if len(set(calibrations)) != len(calibrations):
+        raise MeasureError(f"{path}: a calibration is repeated")
+    return [(record["calibration"], record["code"], record["error_mv"]) for record in records]
+
+
+def calibration_yield(records, expected, window_mv=WINDOW_MV):
+    """Share in percent of calibrations whose error lies within the window, and the largest error in mV."""
+    if len(records) != expected:
+        raise MeasureError(f"{len(records)} calibrations, expected {expected}")
+    if [index for index, _, _ in records] != list(range(expected)):
+        raise MeasureError("the calibrations are not numbered 0 onwards")
+    errors = [abs(error) for _, _, error in records]
+    passed = sum(error <= window_mv for error in errors)
+    return 100.0 * passed / expected, max(errors)
+
+
+SWEEP_HEADER = ["calibration", "start_c", "ready_code", "final_code", "moves", "worst_mv"]
+CYCLE_HEADER = ["calibration", "temperature_c", "code", "moves"]
+
+
+def read_parts(path, header, expected):
+    """Rows of a part table written by the model's sweep or cycle mode, numbered 0 onwards."""
+    records = read_records(path, header)
     if [record["calibration"] for record in records] != list(range(expected)):
         raise MeasureError(f"{path}: {len(records)} parts, expected {expected} numbered 0 onwards")
     return records

@@ -65,11 +65,4 @@ package model_parameters;
     return values[sets - 1];
   endfunction
 
-  // a value that does not depend on temperature, from the first set
-  function automatic real value(string name);
-    real values[MOST_TEMPERATURES];
-    series(name, values);
-    return values[0];
-  endfunction
-
 endpackage
