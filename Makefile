@@ -2,7 +2,10 @@ PYTHON ?= python3
 CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 export TMPDIR ?= /tmp
 
-all: build/rtl/cal_search_cosim.vvp build/synth/cal_search.spice build/layout/bias_core.gds
+# every block drawn by a script of its own under layout/
+BLOCKS = $(patsubst layout/%.tcl,%,$(filter-out layout/primitives.tcl,$(wildcard layout/*.tcl)))
+
+all: build/rtl/cal_search_cosim.vvp build/synth/cal_search.spice $(BLOCKS:%=build/layout/%.gds)
 
 # the model, the logic's benches and flow, and the datasheet's plots add their own targets
 include model/model.mk flow/flow.mk doc/doc.mk
@@ -27,21 +30,21 @@ build/synth/cal_search.spice: build/synth/cal_search.json flow/spice_netlist.py 
 	$(PYTHON) flow/spice_netlist.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@ --top cal_search \
 	  --dont-use build/synth/dont_use.txt
 
-# the drawn core; Magic exits 0 even when the script stops on an error, so the
+# the drawn blocks; Magic exits 0 even when the script stops on an error, so the
 # log is checked and the GDS must be there
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/bias_core.gds: layout/bias_core.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	$(MAGIC) layout/bias_core.tcl </dev/null >build/layout/bias_core.log 2>&1
-	! grep -E '^Error' build/layout/bias_core.log
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1
+	! grep -E '^Error' build/layout/$*.log
 	test -s $@
-	grep -E '^(dac|bank|area):' build/layout/bias_core.log
+	grep -E '^area:' build/layout/$*.log
 
-layout: build/layout/bias_core.gds
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-layout/bias_core.png: build/layout/bias_core.gds layout/render.py
+layout/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 # wiring resistance of the core, extracted once outside CI: each output's

@@ -21,165 +21,8 @@ set bank_rows 2
 set outputs 8
 set bits 6
 
+source layout/primitives.tcl
 set out_dir build/layout
-
-# geometry helpers, all in um
-proc on_grid {x} {
-    return [format %.3f [expr {round($x * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-# vias centred on a point; the lower and upper metals take their extra
-# enclosure along h or v, which should be the direction of their wires
-proc via1 {x y {lower v} {upper h}} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    foreach {layer along} [list metal1 $lower metal2 $upper] {
-        if {$along eq "h"} {
-            rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        } else {
-            rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        }
-    }
-}
-
-proc via2 {x y {lower h} {upper v}} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    if {$lower eq "h"} {
-        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    } else {
-        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    }
-    if {$upper eq "h"} {
-        rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-    } else {
-        rect metal3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
-    }
-}
-
-proc via3 {x y {lower v}} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    if {$lower eq "h"} {
-        rect metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    } else {
-        rect metal3 [expr {$x - 0.16}] [expr {$y - 0.21}] [expr {$x + 0.16}] [expr {$y + 0.21}]
-    }
-}
-
-# tall via areas along a vertical metal1 strip, up to metal3
-proc strip_stack {x y1 y2} {
-    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
-    rect via2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
-    rect metal2 [expr {$x - 0.14}] [expr {$y1 - 0.045}] [expr {$x + 0.14}] [expr {$y2 + 0.045}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y1 - 0.025}] [expr {$x + 0.165}] [expr {$y2 + 0.025}]
-}
-
-# substrate or well tie along x, centred on y
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
-    rect $diffusion $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x1 + 0.06}] [expr {$y - 0.235}] [expr {$x2 - 0.06}] [expr {$y + 0.235}]
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-    port make
-}
-
-# device cells from the kit's generators, with the gate, gate contact and
-# gate pad boxes measured relative to the cell origin
-proc probe {layer x1 y1 x2 y2} {
-    set unit [cif scale out]
-    select top cell
-    box values [expr {round($x1 / $unit)}] [expr {round($y1 / $unit)}] [expr {round($x2 / $unit)}] [expr {round($y2 / $unit)}]
-    select clear
-    select area $layer
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    if {$x2 - $x1 <= 1} {return {}}
-    return [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
-}
-
-proc device {model w l args} {
-    set key [list $model $w $l {*}$args]
-    if {[info exists ::devices($key)]} {return $::devices($key)}
-    set cell [magic::gencell_makecell sky130::$model w $w l $l m 1 guard 0 nf 1 {*}$args]
-    load $cell
-    set gate [probe [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt} \
-        [string range $model 14 end]] -100 -100 100 100]
-    lassign $gate gx1 gy1 gx2 gy2
-    set pad [probe polycont -100 $gy2 100 100]
-    if {$pad eq {}} {set pad [probe polycont -100 -100 100 $gy1]}
-    if {$gate eq {} || $pad eq {}} {error "no gate or gate contact found in $cell"}
-    load bias_core
-    set ::devices($key) [dict create cell $cell gate $gate contact $pad]
-    return $::devices($key)
-}
-
-# a placed device, addressed by its gate centre
-proc place {model w l x y args} {
-    set record [device $model $w $l {*}$args]
-    lassign [dict get $record gate] gx1 gy1 gx2 gy2
-    set cx [expr {$x - ($gx1 + $gx2) / 2.0}]
-    set cy [expr {$y - ($gy1 + $gy2) / 2.0}]
-    box values [on_grid $cx]um [on_grid $cy]um [on_grid $cx]um [on_grid $cy]um
-    getcell [dict get $record cell] child 0 0
-    set half_l [expr {($gx2 - $gx1) / 2.0}]
-    set half_w [expr {($gy2 - $gy1) / 2.0}]
-    set fingers [expr {[dict exists $args nf] ? [dict get $args nf] : 1}]
-    set strips {}
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        lappend strips [expr {$x - $half_l - 0.145 + $strip * ($l + 0.29)}]
-    }
-    lassign [dict get $record contact] px1 py1 px2 py2
-    set px1 [expr {$px1 + $cx}]
-    set px2 [expr {$px2 + $cx}]
-    set py1 [expr {$py1 + $cy}]
-    set py2 [expr {$py2 + $cy}]
-    return [dict create x $x y $y l $half_l w $half_w \
-        left [expr {$x - $half_l - 0.145}] right [expr {$x + $half_l + 0.145}] \
-        bottom [expr {$y - $half_w}] top [expr {$y + $half_w}] strips $strips \
-        pad [list [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]] \
-        contact [list $px1 $py1 $px2 $py2]]
-}
-
-# metal1 from a source or drain strip out to y
-proc strip_to {device side y} {
-    set x [dict get $device $side]
-    set from [dict get $device [expr {$y < [dict get $device y] ? "top" : "bottom"}]]
-    rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
-}
-
-# a dummy's gates tied through local interconnect to one of its strips
-proc tie_gate {device side} {
-    lassign [dict get $device contact] cx1 cy1 cx2 cy2
-    rect locali [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
-    set x [dict get $device $side]
-    set y1 [expr {min($cy1, [dict get $device y])}]
-    set y2 [expr {max($cy2, [dict get $device y])}]
-    if {$side eq "right"} {
-        rect locali [expr {$cx2 - 0.1}] $y1 [expr {$x + 0.085}] $y2
-    } else {
-        rect locali [expr {$x - 0.085}] $y1 [expr {$cx1 + 0.1}] $y2
-    }
-}
 
 # point-symmetric placement: every group takes positions in pairs mirrored
 # through the array centre, interleaved from the centre outward so that each
@@ -255,7 +98,7 @@ proc centroid {rows columns pitch_x pitch_y groups {lead {}}} {
     return $pattern
 }
 
-load bias_core
+layout_begin bias_core
 
 # trim DAC unit array
 lassign $size(dac_unit) dac_w dac_l
@@ -928,5 +771,4 @@ for {set output 0} {$output < $outputs} {incr output} {lappend names o$output $o
 pattern_map $bank_rows $bank_columns $bank_pattern $names
 puts [format "area: %.1f x %.1f um, %.0f um2" $core_width $core_height [expr {$core_width * $core_height}]]
 
-gds write $out_dir/bias_core.gds
-quit -noprompt
+layout_end $out_dir
