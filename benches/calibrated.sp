@@ -118,6 +118,14 @@ xshadow_bias_diode copy_vcp copy_vcp copy_vdd copy_vdd sky130_fd_pr__pfet_01v8_l
 xshadow_sink_diode copy_nbias copy_nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xshadow_sink copy_vcp copy_nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* replica tail copied the same way, under the replica's own net names
+ecopy_rep_tail copy_rep_tail 0 xip.xreplica.tail 0 1
+ecopy_rep_irep copy_rep_irep 0 xip.irep 0 1
+ecopy_rep_nout copy_rep_nout 0 xip.xreplica.nout 0 1
+ecopy_rep_vbn copy_rep_vbn 0 xip.xreplica.vbn 0 1
+xshadow_rep_main copy_rep_nout copy_rep_vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xshadow_rep_cascode copy_rep_tail copy_rep_irep copy_rep_nout 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+
 xslice2 vdd 0 load2 common common out2p out2n gain_slice
 xslice3 vdd 0 load3 common common out3p out3n gain_slice
 xslice4 vdd 0 load4 common common out4p out4n gain_slice
@@ -258,8 +266,8 @@ wrdata calibrated_tails.txt @m.xslice0.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.
 + @m.xslice7.xc2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xslice7.xc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xslice7.xc3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xslice7.xc3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xslice7.xc4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xslice7.xc4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xip.xreplica.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xip.xreplica.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xip.xreplica.xc1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xip.xreplica.xc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xshadow_rep_main.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xshadow_rep_main.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xshadow_rep_cascode.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xshadow_rep_cascode.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 wrdata calibrated_bank_nets.txt v(vdd) v(copy_master) v(copy_vcp) v(copy_nbias) v(copy_srep) v(copy_s0) v(copy_s1) v(copy_s2) v(copy_s3) v(copy_s4) v(copy_s5) v(copy_s6) v(copy_s7)
 wrdata calibrated_bank.txt @m.xshadow_master.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xshadow_master.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xshadow_master_cascode.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xshadow_master_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]

@@ -42,14 +42,21 @@ xslice5 vdd 0 iout5 common common out5p out5n gain_slice
 xslice6 vdd 0 iout6 common common out6p out6n gain_slice
 xslice7 vdd 0 iout7 common common out7p out7n gain_slice
 
-.save v(vdd) v(xip.vrep) @m.xip.xreplica.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+* replica input device copied onto a shadow device
+* the drawn replica has no device probes, so its nets drive a shadow of xm's size
+ecopy_vrep copy_vrep 0 xip.vrep 0 1
+ecopy_vgate copy_vgate 0 xip.vgate 0 1
+ecopy_tail copy_tail 0 xip.xreplica.tail 0 1
+xshadow_replica copy_vrep copy_vgate copy_tail copy_tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.save v(vdd) v(xip.vrep) @m.xshadow_replica.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 0.5n 3u
-let replica = @m.xip.xreplica.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+let replica = @m.xshadow_replica.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata step_settle.txt replica v(xip.vrep)
 .endc
 .end

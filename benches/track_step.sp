@@ -48,15 +48,22 @@ xl5 load5 load5 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 xl6 load6 load6 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xl7 load7 load7 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* replica input device copied onto a shadow device
+* the drawn replica has no device probes, so its nets drive a shadow of xm's size
+ecopy_vrep copy_vrep 0 xip.vrep 0 1
+ecopy_vgate copy_vgate 0 xip.vgate 0 1
+ecopy_tail copy_tail 0 xip.xreplica.tail 0 1
+xshadow_replica copy_vrep copy_vgate copy_tail copy_tail sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .save i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4) i(vmeter5) i(vmeter6) i(vmeter7)
-+ @m.xip.xreplica.xm.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xshadow_replica.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 tran 0.5n 3.9u
-let replica = @m.xip.xreplica.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+let replica = @m.xshadow_replica.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata track_step.txt i(vmeter0) i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4) i(vmeter5) i(vmeter6) i(vmeter7) replica
 .endc
 .end

@@ -52,15 +52,4 @@ xms3 su ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 xms1 pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector into pg, small drain
 xms4 vbp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, vbp has no bias while the core is off
 
-* wire estimates
-* pg runs over the pmos well, so most of its wire load goes to vdd. each ff from pg to vss
-* moves iref by about 0.003% under 10 mv of 1 mhz ripple at ss_cold, so keep it there
-cpg pg vss 1f
-cpgw pg vdd 2f
-cng ng vss 5f
-cbn vbn vss 3f
-cbp vbp vss 3f
-csu su vss 2f
-cout iref vss 5f
-
 .ends

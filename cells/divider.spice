@@ -9,7 +9,4 @@ xrb mid vss vss sky130_fd_pr__res_high_po w=1.41 l=172 $ as xrt
 xrf vtap vgate vss sky130_fd_pr__res_high_po w=1.41 l=172 $ string unit, 40 kohm
 xcf vgate vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, 40 ns with xrf
 
-* wire estimates
-cwt vtap vss 5f
-cwg vgate vss 5f
 .ends divider

@@ -19,8 +19,4 @@ xrb2 bias1 vbn vss sky130_fd_pr__res_high_po w=1.41 l=11.8 $ unit
 xci vbn irep nin vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ as xc1
 xmi nin vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ as xm1
 
-* wire estimates
-cwr vrep vss 4f
-cwt tail vss 5f
-cwb vbn vss 10f
 .ends replica

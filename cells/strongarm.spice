@@ -59,16 +59,4 @@ xbuf1_n held_n held vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 xbuf2_p cmp held_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the logic input and its wire
 xbuf2_n cmp held_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the logic input and its wire
 
-* wire estimates
-cw_tail tail vss 3f
-cw_first_n first_n vss 2f
-cw_first_p first_p vss 2f
-cw_outn outn vss 3f
-cw_outp outp vss 3f
-cw_held held vss 2f
-cw_held_b held_b vss 2f
-cw_outn_b outn_b vss 1f
-cw_outp_b outp_b vss 1f
-cw_cmp cmp vss 10f
-
 .ends strongarm

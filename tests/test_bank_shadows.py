@@ -17,6 +17,13 @@ SHADOWS = {
     "xshadow_sink": "xns",
 }
 
+# and each replica shadow for one device of the replica
+REPLICA_SHADOWS = {
+    "calibrated.sp": {"xshadow_rep_main": "xm1", "xshadow_rep_cascode": "xc1"},
+    "step_settle.sp": {"xshadow_replica": "xm"},
+    "track_step.sp": {"xshadow_replica": "xm"},
+}
+
 
 def devices(path):
     found = {}
@@ -35,6 +42,16 @@ def test_shadows_match_the_bank():
         assert bench[shadow] == bank[device], f"{shadow} differs from {device}"
 
 
+def test_shadows_match_the_replica():
+    replica = devices(ROOT / "cells" / "replica.spice")
+    for deck, shadows in REPLICA_SHADOWS.items():
+        bench = devices(ROOT / "benches" / deck)
+        for shadow, device in shadows.items():
+            assert bench[shadow] == replica[device], f"{shadow} in {deck} differs from {device}"
+
+
 def test_every_shadow_is_checked():
-    bench = devices(ROOT / "benches" / "calibrated.sp")
-    assert sorted(name for name in bench if name.startswith("xshadow")) == sorted(SHADOWS)
+    for deck in REPLICA_SHADOWS:
+        bench = devices(ROOT / "benches" / deck)
+        expected = set(REPLICA_SHADOWS[deck]) | (set(SHADOWS) if deck == "calibrated.sp" else set())
+        assert sorted(name for name in bench if name.startswith("xshadow")) == sorted(expected)
