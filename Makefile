@@ -80,7 +80,7 @@ top-gates: all
 
 signoff: all
 	signoff run signoff/skycalbias.toml
-	signoff run signoff/bias_core.toml
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	$(MAKE) crossings
 
 clean:

@@ -18,7 +18,7 @@ vprobe_down probe_down 0 {down_on * vdd}
 
 * core, replica and tap as in the whole circuit
 * the reference is an ideal source at its typical current, because with cgm_ref every operating point
-* needs gmin stepping and the deck takes twice as long; the overlap is read in lsb of the same current
+* needs gmin stepping and the deck takes five times as long; the overlap is read in lsb of the same current
 ireference vdd iref 8.53u
 xcore vdd 0 iref b0 b1 b2 b3 b4 b5 half probe_up probe_down
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 irep vrep bias_core

@@ -3,12 +3,61 @@ skycalbias datasheet
 
 skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loaded wideband gain stages of an optical-link receiver. It delivers eight cascoded PMOS currents of 100 uA, each mirrored 1:4 into a gain stage's 400 uA tail. After calibration the output common mode of a quarter-scale replica of one gain stage lies within 30 mV of two thirds of the supply, which keeps every cascoded tail in saturation at every corner.
 
-A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which the cascoded mirror bank copies to the eight outputs and to the replica. A StrongARM comparator tells the search logic (cal_search) whether the replica output lies above or below the tap of a two-thirds divider, and the search trims the code until it does. With track high, the search then keeps the code at the crossing as supply and temperature drift, one code at a time. The trim DAC and the mirror bank are drawn as one common-centroid core (bias_core).
+A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which the cascoded mirror bank copies to the eight outputs and to the replica. A StrongARM comparator tells the search logic (cal_search) whether the replica output lies above or below the tap of a two-thirds divider, and the search trims the code until it does. With track high, the search then keeps the code at the crossing as supply and temperature drift, one code at a time. Every analog block is drawn: the trim DAC and the mirror bank as one common-centroid core (bias_core), and the reference, replica, divider and comparator each as a block of its own. The areas below are signoff's figures of run ci-1150d48, and each plot is rendered from build/layout/NAME.gds by layout/render.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Block
+     - Drawn as
+     - Size
+     - Area
+   * - bias_core
+     - DAC units and bank units, each common-centroid in a ring of dummies
+     - 107.9 x 185.4 um
+     - 20,018 um2
+   * - strongarm
+     - two halves mirrored about the tail's axis, dummies on their own diffusion
+     - 70.8 x 39.5 um
+     - 2,806 um2
+   * - divider
+     - each string unit in two segments, one row with every unit's centroid at its centre
+     - 61.5 x 99.6 um
+     - 6,135 um2
+   * - replica
+     - tail mirror interdigitated with a common centroid, input device in its own p-well in a deep n-well
+     - 50.2 x 51.6 um
+     - 2,597 um2
+   * - cgm_ref
+     - unit and K devices as a 3 x 3 common-centroid square in a dummy ring, PMOS units and RL units in rows between dummies
+     - 57.1 x 59.4 um
+     - 3,397 um2
 
 .. figure:: ../layout/bias_core.png
    :width: 600
 
-   The drawn core (20,018 um2 in run ci-f5b95ea), rendered from build/layout/bias_core.gds by layout/render.py.
+   The drawn core, bias_core.
+
+.. figure:: ../layout/strongarm.png
+   :width: 500
+
+   The comparator, strongarm. The input capacitors are at the sides and the set-reset latch and buffer below the tail.
+
+.. figure:: ../layout/divider.png
+   :width: 400
+
+   The divider. The matched string is the row of eight segments, with the filter unit and its capacitor beside it.
+
+.. figure:: ../layout/replica.png
+   :width: 400
+
+   The replica, with the deep n-well of its input device at the top right.
+
+.. figure:: ../layout/cgm_ref.png
+   :width: 400
+
+   The reference, cgm_ref.
 
 Pins
 ----
@@ -181,7 +230,7 @@ The IP runs from 1.62 to 1.98 V on the 1.8 V devices, over -40 to 105 C. The row
 Results
 -------
 
-Each row below is a row of the sign-off configurations. A figure is the worst over the corners tt, ss_cold and ff_hot unless the corner column names fewer, and a row with samples is the worst of 30 fixed-seed mismatch samples (or their sigma, where stated). The source says whether a figure comes from the model, a schematic or the extracted layout, or for the search logic from its RTL or its routed layout. Rows of the whole circuit simulate the extracted bias_core (capacitance only) with every other block from its schematic. Rows marked stretch are printed and gate nothing.
+Each row below is a row of the sign-off configurations. A figure is the worst over the corners tt, ss_cold and ff_hot unless the corner column names fewer, and a row with samples is the worst of 30 fixed-seed mismatch samples (or their sigma, where stated). The source says whether a figure comes from the model, a schematic or the extracted layout, or for the search logic from its RTL or its routed layout. Rows of the whole circuit simulate the extractions (capacitance only) of the five drawn blocks, with the gain slices and the kit's logic buffers from their netlists. Rows marked stretch are printed and gate nothing.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -189,6 +238,10 @@ Each row below is a row of the sign-off configurations. A figure is the worst ov
 
    * - Run
      - What was run
+   * - ci-1150d48
+     - .ci/run on a clean clone of commit 1150d48 on 2026-12-26, with all five analog blocks drawn, which ended with SIGNOFF PASS on all seven configurations (28 minutes 54 seconds on 8 cores)
+   * - blocks-crossings
+     - ``signoff run`` of a configuration holding the four blocks' own rows at tt and the five crossings, on 2026-12-26 with the layouts of commit 1150d48, outside CI
    * - ci-f5b95ea
      - .ci/run on a clean clone of commit f5b95ea on 2026-12-26, which ended with SIGNOFF PASS on all three configurations (37 minutes 10 seconds on 8 cores)
    * - ci
@@ -215,141 +268,141 @@ Locked rows of the whole circuit, with the project's LVS row of the routed searc
      - 1.15 mV (code 26)
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - cm_error
      - at most 30 mV
-     - 5.34 mV
+     - 5.41 mV
      - ff_hot
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - cm_error_stretch (stretch)
      - at most 10 mV
      - 1.15 mV
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - trim_range
      - 2 to 61
      - 20 to 32
      - ff_hot (20), ss_cold (32)
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - ready_time
      - at most 4 us
      - 2.46 us
      - ff_hot
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - startup (ramps of 1 and 100 us)
      - at most 2%
-     - 0.023%
+     - 0.035%
      - ss_cold, 1 us
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - slice_gain_typ
      - at least 10 dB
      - 15.6 dB
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - slice_gain
      - at least 6.5 dB
      - 14.4 dB
      - ff_hot
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - slice_gain_drop_db (goal)
      - at most 3.5 dB
      - 1.2 dB (15.6 less 14.4)
      - tt against ff_hot
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - slice_bw
      - at least 600 MHz
      - 956 MHz
      - ss_cold
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - slice_bw_stretch (stretch)
      - at least 900 MHz
      - 956 MHz
      - ss_cold
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - ripple (10 mV at 1 MHz)
      - at most 0.2%
-     - 0.1125%
+     - 0.126%
      - ss_cold
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - supply_current
      - at most 400 uA
      - 289 uA
      - tt
      - extracted layout, search synthesized on the kit's transistors
-     - ci-f5b95ea
+     - ci-1150d48
    * - current_match (30 samples)
      - at most 2%
-     - 0.70% (sample 24)
+     - 1.03% (sample 12)
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - cal_yield (1000 calibrations)
      - at least 99% within 45 mV
      - 100% (worst error 11.8 mV, tt)
      - every corner
      - model
-     - ci-f5b95ea
+     - ci-1150d48
    * - model_agreement
      - at most 1 LSB
      - 0 LSB (codes 26, 32 and 20)
      - every corner
      - model against extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - logic_bench (failed checks)
      - 0
      - 0 (one listed miss)
      - none
      - RTL around the model
-     - ci-f5b95ea
+     - ci-1150d48
    * - logic_checks
      - at least 100
      - 896
      - none
      - RTL around the model
-     - ci-f5b95ea
+     - ci-1150d48
    * - logic_reset (unknown outputs)
      - 0
      - 0
      - none
      - RTL in Icarus
-     - ci-f5b95ea
+     - ci-1150d48
    * - flow_setup_slack (5% derate)
      - at least 0 ns
      - 30.4 ns
      - slow
      - routed layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - flow_hold_slack (5% derate)
      - at least 0 ns
      - 0.0952 ns
      - fast
      - routed layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - flow_violations
      - 0
      - 0
      - none
      - routed layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - flow_lvs (project row, unmatched nets and devices)
      - 0
      - 0 (Netgen: circuits match uniquely, 382 devices and 411 nets on each side)
      - none
      - routed layout, extracted by Magic
-     - ci-f5b95ea
+     - ci-1150d48
 
-Locked row of the drawn core alone:
+Rows of each drawn block alone, on its extraction (the core's row is locked, the other four are the project's own):
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +419,31 @@ Locked row of the drawn core alone:
      - 0.69% (sample 24)
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
+   * - strongarm_offset
+     - within 1.5 mV
+     - -0.34 mV (at most 0.64 mV at the crossings)
+     - ff_hot (ss_cold_rlow)
+     - extracted layout
+     - ci-1150d48, blocks-crossings
+   * - divider_tap
+     - within 0.5 mV
+     - 7e-11 mV (under 1e-10 mV at the crossings)
+     - tt
+     - extracted layout
+     - ci-1150d48, blocks-crossings
+   * - replica_error
+     - within 3 mV
+     - -1.00 mV (-1.17 mV at the crossings)
+     - ff_hot (ff_hot_rhigh)
+     - extracted layout
+     - ci-1150d48, blocks-crossings
+   * - ref_startup (ramps of 1 and 100 us)
+     - at most 1%
+     - 0.0082% (0.21% at the crossings)
+     - tt, 1 us (ss_cold_rlow, 1 us)
+     - extracted layout
+     - ci-1150d48, blocks-crossings
 
 The project's own rows:
 
@@ -385,55 +462,55 @@ The project's own rows:
      - 108 mV
      - ss_cold
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - bank_margin
      - at least 50 mV
      - 73 mV
      - ss_cold
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - step_settle_one
      - at most 0.1 LSB
      - 0.033 LSB
      - ss_cold
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - step_settle_eight
      - at most 1 LSB
-     - 0.21 LSB
+     - 0.215 LSB
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - slice_cm (30 samples)
      - at most 30 mV
-     - 16.0 mV (sample 2)
+     - 12.6 mV (sample 10)
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - comparator_offset
      - within 5 mV
      - -0.44 mV
      - ff_hot
-     - schematic
-     - ci-f5b95ea
+     - extracted layout
+     - ci-1150d48
    * - comparator_sigma (30 samples)
      - sigma at most 5 mV
-     - 2.78 mV (2.71 mV at tt)
+     - 2.64 mV (2.60 mV at tt)
      - ff_hot (of tt and ff_hot)
-     - schematic
-     - ci-f5b95ea
+     - extracted layout
+     - ci-1150d48
    * - comparator_hysteresis
      - within 1 mV
      - 0.20 mV
      - ss_cold
-     - schematic
-     - ci-f5b95ea
+     - extracted layout
+     - ci-1150d48
    * - comparator_decision
      - at most 10 ns
-     - 1.36 ns
+     - 1.72 ns
      - ss_cold
-     - schematic
-     - ci-f5b95ea
+     - extracted layout
+     - ci-1150d48
 
 The project's rows at the crossings (signoff/crossings.toml), worst over the five crossings unless one is named:
 
@@ -449,70 +526,70 @@ The project's rows at the crossings (signoff/crossings.toml), worst over the fiv
      - Run
    * - crossing_comparator_offset
      - within 5 mV
-     - -0.49 mV
-     - ff_hot_rhigh
-     - schematic
-     - ci-f5b95ea
+     - -0.44 mV
+     - ff_cold
+     - extracted layout
+     - ci-1150d48
    * - crossing_comparator_decision
      - at most 10 ns
-     - 1.48 ns
+     - 1.80 ns
      - ss_hot
-     - schematic
-     - ci-f5b95ea
+     - extracted layout
+     - ci-1150d48
    * - crossing_comparator_hysteresis
      - within 1 mV
      - 0.29 mV
      - ss_hot and ff_hot_rhigh
-     - schematic
-     - ci-f5b95ea
+     - extracted layout
+     - ci-1150d48
    * - crossing_tail_margin
      - at least 50 mV
      - 78.9 mV
      - ss_hot
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - crossing_tail_margin_mismatch (30 samples)
      - at least 50 mV
-     - 86.1 mV (sample 6)
+     - 82.6 mV (sample 22)
      - ss_cold_rlow
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - crossing_bank_margin
      - at least 50 mV
      - 68.9 mV
      - ss_cold_rlow
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - crossing_trim_range
      - 2 to 61
      - 12 to 42
      - ss_hot and ff_hot_lowv (12), ff_cold (42)
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - crossing_trim_range_mismatch (30 samples)
      - 2 to 61
-     - 10 to 50
-     - ff_hot_lowv (10), ff_cold (50)
+     - 9 to 52
+     - ff_hot_lowv (9), ff_cold (52)
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - crossing_startup (ramps of 1 and 100 us)
      - at most 2%
-     - 0.0071%
+     - 0.011%
      - ss_hot, 1 us
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - crossing_track_error
      - at most 20 mV
-     - 8.93 mV (2.45 mV at ff_hot_lowv)
+     - 9.03 mV (2.38 mV at ff_hot_lowv)
      - ff_cold (down), of ff_cold and ff_hot_lowv (up)
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - crossing_track_code
      - at most 1 LSB
      - 1 LSB (0 at ff_hot_lowv)
      - ff_cold, of ff_cold and ff_hot_lowv
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
 
 The project's tracking rows simulate the whole circuit with the search in RTL through d_cosim, except track_idle, which runs the search synthesized on the kit's transistors. The ramps of track_error and track_code run up and down at 2 mV/us at every corner.
 
@@ -533,49 +610,49 @@ The project's tracking rows simulate the whole circuit with the search in RTL th
      - 0 (18 decisions)
      - every corner
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_quiet_pct
      - largest change of any distributed current from its value at the same ripple phase before track rose, after a first-order low-pass at the slice tail's bandwidth
      - at most 0.05%
      - 0.039%
      - ff_hot, with ripple
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_error
      - largest replica error from 2/3 vdd with the probe off, from the first background step on, while the supply ramps by 70 mV
      - at most 20 mV
-     - 12.65 mV
+     - 12.72 mV
      - ff_hot, down
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_code
      - tracked code at the end of the ramp less the code of a foreground search at the final supply (a restart in the same deck)
      - at most 1 LSB
      - 1 LSB
      - every corner and direction
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_step
      - largest excursion of a distributed current or the replica beyond its final value during one-code steps at the carries 15/16, 31/32 and 47/48, up and down, after the same low-pass, in LSB of that step
      - at most 0.5 LSB
      - 0.0007 LSB
      - ss_cold
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_idle
      - supply current with track high, averaged over two whole decision periods, distributed currents excluded
      - at most 400 uA
      - 294 uA
      - tt
      - extracted layout, search synthesized on the kit's transistors
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_overlap (30 samples)
      - smallest overlap of the + test at a code and the - test at the next, less that code step, at and beside the three carries, from operating points of the replica output
      - at least 0.2 LSB
-     - 0.72 LSB (sample 15)
+     - 0.82 LSB (sample 29)
      - tt
      - extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
 
 The model's tracking rows come from the real-number model (see Calibration yield), characterised at -40, -5, 27 and 105 C and interpolated between those temperatures, so that temperature can move inside one run. Each part also takes the DAC errors of one of 30 copies of the extracted bias_core, run under the seeds of signoff's mismatch samples 1 to 30. The track_model bench gives track_yield and track_cycle, and the agreement bench gives track_agreement.
 
@@ -593,38 +670,38 @@ The model's tracking rows come from the real-number model (see Calibration yield
    * - track_yield (1000 parts)
      - parts with mismatch copies, 10 mV of 1 MHz ripple and noise, each calibrated with track high at a random temperature in -40 to 105 C and swept to 105 C, -40 C and back at 0.2 K/us, whose replica error stays within 30 mV at every clock after the first ready with the probes off
      - at least 99%
-     - 99.9% (worst part 30.45 mV, tt)
+     - 100% (worst part 29.84 mV, ff_hot)
      - every corner
      - model
-     - ci-f5b95ea
+     - ci-1150d48
    * - held_yield_pct (printed)
      - the same parts with track low
      - none
-     - 0% (worst part 326 mV, ff_hot)
+     - 0% (worst part 330 mV, ff_hot)
      - every corner
      - model
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_cycle (1000 parts)
      - parts on their DAC copies, with ripple and noise, each held at a random temperature with track high, whose code moves more than once in 2000 background decisions after ready
      - at most 1%
      - 0% (no part moved more than once)
      - every corner
      - model
-     - ci-f5b95ea
+     - ci-1150d48
    * - track_agreement
      - tracked code of the model less that of the whole circuit, 16 us after a 70 mV supply step with track high, from the same supply
      - at most 1 LSB
      - 1 LSB at tt (26 to 24 in the model, 26 to 25 on transistors), 0 at ss_cold (32 to 34) and ff_hot (20 to 19)
      - every corner
      - model against extracted layout
-     - ci-f5b95ea
+     - ci-1150d48
 
 Calibration yield
 -----------------
 
-The yield of the calibration comes from a real-number model of the reference, the trim DAC, the replica, the divider and the comparator, run in Verilator against the search's RTL at 20 MHz. At each corner the model bench characterises the blocks on the kit's models (bias_core from its extracted layout, every other block from its schematic). It runs 30 copies of the comparator and 30 of the divider with the kit's mismatch switched on, each copy as an ngspice run of its own under the seed of signoff's mismatch sample of the same number (1 to 30), so the comparator copies are the comparator bench's samples. It estimates the comparator's input-referred noise from .noise and then runs 1000 calibrations with seeded draws of those offsets and that noise. The noise figure is an estimate, because ngspice has no periodic noise analysis and its integration band is assumed (model/README.md).
+The yield of the calibration comes from a real-number model of the reference, the trim DAC, the replica, the divider and the comparator, run in Verilator against the search's RTL at 20 MHz. At each corner the model bench characterises the blocks on the kit's models (every block from its extracted layout). It runs 30 copies of the comparator and 30 of the divider with the kit's mismatch switched on, each copy as an ngspice run of its own under the seed of signoff's mismatch sample of the same number (1 to 30), so the comparator copies are the comparator bench's samples. It estimates the comparator's input-referred noise from .noise and then runs 1000 calibrations with seeded draws of those offsets and that noise. The noise figure is an estimate, because ngspice has no periodic noise analysis and its integration band is assumed (model/README.md).
 
-The table gives run ci-f5b95ea. The calibrations take no DAC errors, which enter the tracking rows through the track_model bench's 30 bias_core copies.
+The table gives run ci-1150d48. The calibrations take no DAC errors, which enter the tracking rows through the track_model bench's 30 bias_core copies.
 
 .. list-table::
    :header-rows: 1
@@ -638,33 +715,33 @@ The table gives run ci-f5b95ea. The calibrations take no DAC errors, which enter
      - Worst error
      - Within 45 mV
    * - tt
-     - 2.712 mV
-     - 0.627 mV
-     - 0.230 mV
+     - 2.609 mV
+     - 0.585 mV
+     - 0.229 mV
      - 25 to 27
      - 11.80 mV
      - 100%
    * - ss_cold
-     - 2.613 mV
-     - 0.566 mV
+     - 2.472 mV
+     - 0.529 mV
      - 0.202 mV
      - 31 to 33
-     - 11.27 mV
+     - 11.39 mV
      - 100%
    * - ff_hot
-     - 2.771 mV
-     - 0.690 mV
-     - 0.264 mV
+     - 2.637 mV
+     - 0.644 mV
+     - 0.263 mV
      - 19 to 20
-     - 9.46 mV
+     - 9.39 mV
      - 100%
 
-The model's comparator sigma matches the comparator bench's under the same seeds, 2.712 mV against 2.710 mV at tt and 2.771 mV against 2.785 mV at ff_hot, and each copy's offset lies within 0.049 mV (tt) and 0.098 mV (ff_hot) of its sample's. A sigma from 30 samples still carries about 0.3 mV of sampling error. With the budget's 5 mV comparator sigma, 3 mV divider sigma and 1 mV of noise, all 1000 calibrations at tt still lie within 45 mV, the worst at 23.1 mV (the model bench's calibrations run by hand at tt on 2026-12-25, on the model of that day, and not repeated since). With no offset and no noise, the model's code equals the code of the whole circuit on transistors at every corner (model_agreement).
+The model's comparator sigma matches the comparator bench's under the same seeds, 2.609 mV against 2.601 mV at tt and 2.637 mV against 2.641 mV at ff_hot in run ci-1150d48. A sigma from 30 samples still carries about 0.3 mV of sampling error. With the budget's 5 mV comparator sigma, 3 mV divider sigma and 1 mV of noise, all 1000 calibrations at tt still lie within 45 mV, the worst at 23.1 mV (the model bench's calibrations run by hand at tt on 2026-12-25, on the model of that day, and not repeated since). With no offset and no noise, the model's code equals the code of the whole circuit on transistors at every corner (model_agreement).
 
 Search logic
 ------------
 
-The search's RTL (rtl/cal_search.sv) runs in a self-checking testbench around the model with the characterised typical parameters (benches/logic_tb.sv, 896 checks in run ci-f5b95ea). It covers crossings at codes 0, 1, 7, 8, 9, 55, 56, 57, 62 and 63, a comparator stuck high and stuck low, noisy decisions, a restart in each phase and after ready, a reset glitch, a reference rising at time constants of 0.2 to 2 us, and a 100 us supply ramp followed by a restart. Every search is checked for ready after the last decision and after two clocks of the half cell off, for a code frozen while ready is high, and for ready within the clock budget. The tracking cases hold the crossing at several points within the band at codes 12, 26 and 42, move it, ramp it, feed wrong decisions short of the threshold, add supply ripple of 1 to 5 MHz with the crossing inside and outside the band, and drive the code into the clamps at 0 and 63. They also raise track in each phase of the search, drop it or apply restart or rst_n in each clock of a decision, and toggle it every clock and every third clock. One case is a listed miss: with a reference rising at a 2 us time constant the code ends two above the crossing of the current at the last decision, because the current still moves about two codes between the last two decisions. The reference of this design settles within 0.8 us of the supply ramp (startup row). An Icarus reset test holds cmp and restart unknown until reset releases and finds no unknown output after it. The search routes through the kit's OpenROAD flow on sky130_fd_sc_hd at 20 MHz with the slow and fast corners and a 5% derate. The flow bench then writes the routed netlist with power pins, extracts the routed GDS with Magic and compares the two with Netgen (flow_lvs), because the flow's own LVS target does not run with the installed tools. The transistor netlist of the idle bench is synthesized with the same cell exclusions as the flow.
+The search's RTL (rtl/cal_search.sv) runs in a self-checking testbench around the model with the characterised typical parameters (benches/logic_tb.sv, 896 checks in run ci-1150d48). It covers crossings at codes 0, 1, 7, 8, 9, 55, 56, 57, 62 and 63, a comparator stuck high and stuck low, noisy decisions, a restart in each phase and after ready, a reset glitch, a reference rising at time constants of 0.2 to 2 us, and a 100 us supply ramp followed by a restart. Every search is checked for ready after the last decision and after two clocks of the half cell off, for a code frozen while ready is high, and for ready within the clock budget. The tracking cases hold the crossing at several points within the band at codes 12, 26 and 42, move it, ramp it, feed wrong decisions short of the threshold, add supply ripple of 1 to 5 MHz with the crossing inside and outside the band, and drive the code into the clamps at 0 and 63. They also raise track in each phase of the search, drop it or apply restart or rst_n in each clock of a decision, and toggle it every clock and every third clock. One case is a listed miss: with a reference rising at a 2 us time constant the code ends two above the crossing of the current at the last decision, because the current still moves about two codes between the last two decisions. The reference of this design settles within 0.8 us of the supply ramp (startup row). An Icarus reset test holds cmp and restart unknown until reset releases and finds no unknown output after it. The search routes through the kit's OpenROAD flow on sky130_fd_sc_hd at 20 MHz with the slow and fast corners and a 5% derate. The flow bench then writes the routed netlist with power pins, extracts the routed GDS with Magic and compares the two with Netgen (flow_lvs), because the flow's own LVS target does not run with the installed tools. The transistor netlist of the idle bench is synthesized with the same cell exclusions as the flow.
 
 Temperature drift
 -----------------
@@ -700,14 +777,14 @@ With track low the code is held after calibration. The replica error then falls 
      - 83.1 C (21.9 K)
      - not left up to 105 C
 
-With track high the code follows the crossing, and in the model the window holds over the whole range of -40 to 105 C for all but one part in 1000 at each corner. Of 1000 modelled parts at each of tt, ss_cold and ff_hot, each swept from its calibration temperature to 105 C, to -40 C and back as in track_yield, 99.9% stayed within 30 mV with tracking (track_yield_pct), and the one part outside reached 30.45, 30.36 and 30.16 mV (track_worst_mv). With track low none of the same parts did (held_yield_pct of 0%), and the worst reached 306, 276 and 326 mV (held_worst_mv). These figures come from the model (run ci-f5b95ea), because ngspice cannot move temperature within one transient. The transistor benches of the tracking mode move the supply instead, which moves the crossing in the same way.
+With track high the code follows the crossing, and in the model the window holds over the whole range of -40 to 105 C for every part. Of 1000 modelled parts at each of tt, ss_cold and ff_hot, each swept from its calibration temperature to 105 C, to -40 C and back as in track_yield, all stayed within 30 mV with tracking (track_yield_pct of 100%), and the worst reached 28.26, 28.78 and 29.84 mV (track_worst_mv). With track low none of the same parts did (held_yield_pct of 0%), and the worst reached 303, 288 and 330 mV (held_worst_mv). These figures come from the model of the five extracted blocks (run ci-1150d48), because ngspice cannot move temperature within one transient. The transistor benches of the tracking mode move the supply instead, which moves the crossing in the same way.
 
 The drift bench (benches/drift.sp) calibrates the whole circuit at the corner's own temperature by the same search on DC operating points as the calibrated bench, holds the code with the half cell off, and sweeps temperature from -40 to 105 C in steps of 0.5 K with every other corner setting held. The error is the replica output from two thirds of the supply, with mismatch and comparator offset excluded. bias_core is simulated from its extracted layout and every other block from its schematic. The figures come from the drift runs of 2026-12-25 (``signoff sim doc/plots.toml drift --corner CORNER``, one corner at a time), which CI does not repeat, and the drift is the slope over 5 K on each side of the temperature of calibration.
 
 Plots
 -----
 
-The plots are drawn by doc/plots.py from the runs named in each caption. The trace is the top bench's, the gain curves the calibrated bench's and the spread the bank_match bench's, as CI runs them. The tracking plots come from the model's temperature sweep and the track_ramp bench at tt. The temperature plot was redrawn from run ci-f5b95ea. The trace, gain, spread and error plots show run ci, which predates the tracking mode and the layout changes that came with it, so the spread and the model's errors in their captions differ from the rows above. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs (the temperature sweep now in the track_model bench) and the drift runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib, the error plot from the calibrations.csv named by MODEL_CALIBRATIONS.
+The plots are drawn by doc/plots.py from the runs named in each caption. The trace is the top bench's, the gain curves the calibrated bench's and the spread the bank_match bench's, as CI runs them. The tracking plots come from the model's temperature sweep and the track_ramp bench at tt. The temperature plot was redrawn from run ci-f5b95ea, before the reference, replica, divider and comparator were drawn. The trace, gain, spread and error plots show run ci, which predates the tracking mode and the layout changes that came with it, so the spread and the model's errors in their captions differ from the rows above. ``make plot-runs PLOT_RUNS=FOLDER`` repeats those runs (the temperature sweep now in the track_model bench) and the drift runs into one folder, and ``make plots PLOT_RUNS=FOLDER`` redraws the plots from it in a Python environment of its own with matplotlib, the error plot from the calibrations.csv named by MODEL_CALIBRATIONS.
 
 .. figure:: trace.png
    :width: 600

@@ -119,6 +119,30 @@ Wire estimates refused by LVS
 Resistance-extracted node names
    The names of the pieces of a resistance-extracted net change from one extraction to the next, so a deck written against one extraction probed the wrong nodes of another. The rail run now simulates the exact netlist whose nodes it probes.
 
+Drawn blocks (layout/strongarm.tcl, divider.tcl, replica.tcl, cgm_ref.tcl)
+--------------------------------------------------------------------------
+
+Comparator offset from the latch crossings
+   The first drawn comparator read +2.59 mV of offset at tt on its extraction. The latch's cross-coupling wires cannot be mirror images of each other, so they are a translated pair, and the one of outn ran beside the strobe line and the precharge gate pads (0.90 fF from outn to strobe against 0.40 fF from outp). The PMOS row was moved up and each crossing got a grounded metal 2 shield on its outer side, so each sees vss outside and the other crossing inside. The offset is now -0.29 mV at tt.
+
+Comparator tail gate contacts
+   The generator places the gate contacts of a two-finger 0.15 um device alternately above and below, which is not mirror-symmetric. The tail is drawn as two mirrored single-finger devices with their drains toward the axis, which LVS merges into the schematic's one.
+
+Comparator latch gates
+   A 0.29 um metal 1 gate column left 5 nm slivers beside the latch devices' two gate pads, and LVS found their gates open. A metal 1 bar over the whole pad box joins them. The latch capacitors also stood too close to each other, to the outp track and to the input via stack (MIM spacing), and were moved apart.
+
+Divider heads under a length fault
+   The first divider script centred every segment on the row, so a segment shortened by a fault moved its top head off the row's head line. Every segment now hangs from one top edge and takes its bottom head down to its own join.
+
+Replica ground strap
+   Widening the replica's rows to take in their dummies left the ground strap 0.13 um from a dummy's strip (met1.2). The strap now ends 0.15 um inside the row.
+
+Replica well
+   The input device sits in a p-well tied to its source (tail) inside a deep n-well. The deep n-well's ring is on vdd, which keeps both of the well's junctions reverse biased by 1 V or more and keeps the deep n-well's junction to the substrate off the tail node.
+
+Start-up fault and the drawn reference
+   The first layout half of the start-up fault moved the sense device's gate off ng but left a lone via 2 on the ng bus, which broke the metal 3 minimum area. The patch also drops that via and the end of the bus.
+
 Benches
 -------
 
@@ -136,6 +160,12 @@ Supply not saved in idle
 
 Trial inputs rounded
    ``alter vreplica dc = $&input`` passed six digits, which rounded the comparator's trial inputs to 10 uV. Altering with the vector's name keeps full precision.
+
+Overlap operating points with the reference in the deck
+   With cgm_ref in the track_overlap deck every operating point needed gmin stepping under the kit's settings, about 100 s for the 40 points of a sample, whether the whole circuit or only the blocks that set vrep were simulated. The deck now feeds the core from an ideal source at the reference's typical current (8.53 uA at tt), alters the code sources in place of a reset, and uses KLU. A sample takes about 11 s. With cgm_ref still in the deck, the blocks alone gave the whole circuit's overlaps to 0.002 LSB in two samples (signoff sim at tt, 2026-12-26). Without it the same two samples read 0.969 and 1.012 LSB against 0.940 and 0.972, because the draws follow the order of the deck's devices and the core's devices then take those that the reference's took, so only the 30 samples' worst figure compares: 0.82 LSB in run ci-1150d48 against 0.72 LSB on the whole circuit in run ci-f5b95ea.
+
+Loose vectors between operating points
+   Vectors made with let before an op are gone once the op opens its plot, so the supply level read once at the start failed every later alter. It is kept in a set variable.
 
 Model and logic
 ---------------
@@ -231,8 +261,14 @@ A second clean-clone run, of commit ad0e71f (comments and docs changed since 493
 
 With the tracking model and the routed search's LVS, a run of .ci/run on a clean clone (2026-12-26, commit 6520b0b, 8 cores, with the model bench run at the five crossings beside it for about 30 minutes) took 47 minutes 0 seconds and ended with SIGNOFF PASS on all three configurations. Its whole-circuit lane took 2807 s, of which the faults took 503 s, led by the model fault, because the model bench then carried the tracking model (four temperatures and 30 DAC copies) and the fault reruns it at every corner. With the tracking model moved into a bench of its own (track_model), a run on a clean clone of commit f5b95ea (8 cores, nothing else running) took 37 minutes 10 seconds with the same figures and SIGNOFF PASS on all three configurations: the whole-circuit lane 2221 s (faults 127 s), and the crossings and the core 1841 s. Alone with ``signoff sim`` at tt, the model bench took about 40 s of simulation, the track_model bench 3 minutes 16 s and the agreement bench 3 minutes 10 s. The agreement bench's supply step deck ran 183 s on SPARSE and had not ended after 5 minutes on KLU, and track_ramp at tt took 5 minutes 19 s on KLU with the figures it gives on SPARSE, so neither deck takes KLU.
 
+With all five blocks drawn and track_overlap on the core and replica alone, a run of .ci/run on a clean clone (2026-12-26, commit 1150d48, 8 cores, nothing else running) took 28 minutes 54 seconds and ended with SIGNOFF PASS on all seven configurations. The whole-circuit lane took 1722 s, and the crossings lane 1526 s, after which the five block configurations took 65 s together. At tt alone on the five extractions (signoff sim, three runs side by side), the top bench took 119 s and the calibrated bench 41 s.
+
 Open items
 ----------
+
+- The replica's own error from 2/3 vdd under mismatch (replica_error, 30 samples on the extraction, signoff sim on 2026-12-26) has a sigma of 6.19, 6.22 and 6.24 mV at tt, ss_cold and ff_hot, with a mean of -3.9 mV at tt and a worst sample of -22.0 mV at ff_hot, against 8.09 mV of sigma on the schematic at tt. The calibration sets the replica, not the slices, so this error moves the slices' common mode. slice_cm holds that at tt (12.6 mV worst of 30 samples, limit 30 mV), and no row holds it at the other corners.
+- The extracted comparator alone, 30 samples at ss_cold (signoff sim of strongarm_offset on 2026-12-26), showed -3.52 mV of hysteresis in sample 23 (offset -4.54 mV) and -0.29 mV in sample 6, and at most 0.29 mV in every other sample. Its flip read -6.3 mV when each trial followed a strobe at -50 mV and -2.8 mV when it followed one at +50 mV, so the decision remembered the one before. The schematic's 30 samples at ss_cold stayed within 0 to 0.29 mV, and the extracted ones at ff_hot within 0 to 0.10 mV. The extracted couplings from the sense inverters and the set-reset latch to the latch and input nodes match between the two sides within 0.02 fF, and the cause was not found. No row judges hysteresis under mismatch. A decision near the crossing then depends on the one before by up to 3.5 mV, against the 30 mV window.
+- After a 1 us supply ramp the reference's current into the master diode goes on falling slowly, from 8.654 uA at 3 us to 8.620 uA at 59 us at tt on the schematic, towards the 8.53 uA that a 100 us ramp gives, while every node of the reference holds to about 10 uV. The diode's current moves 0.4% while its gate moves 3 uV, which points at a slow state in the kit's device model rather than at the reference. The start-up rows read the settled value at ramp + 4 us and stay under 1%.
 
 - The reference alone moves 0.025% for 10 mV of 1 MHz ripple at ss_cold, above its 0.02% share. The ripple row itself (0.2%) is met.
 - The matching rows are sampled at tt. The calibrated deck under 30 samples on the extracted core (signoff sim of bank_match on 2026-12-25, commit abb87fb) gave a spread of 0.35 to 1.32% and ripple of up to 0.159% at ss_cold, and a spread of 0.19 to 0.71% and ripple of up to 0.073% at ff_hot. Cold and slow therefore leaves the least room in both figures.

@@ -281,10 +281,50 @@ The landed tracking mode was run on a clean clone and in whole-circuit runs on t
    * - H2
      - CI took 41 minutes against an aim of 30, set by the idle bench's gate-level deck on ngspice's default solver.
      - serious
-     - The idle and top_gates decks use KLU, which gave the same idle figures in 14 minutes at tt; neither runs .noise. The whole circuit runs on six cores beside the crossings and the core on three. track_overlap on the blocks it reads took 102 s a sample against 104 s, so it was not kept. CI took 38 minutes 29 seconds, bound by about 17,000 s of simulation; the 30 minutes that the specification aims at are not reached.
+     - The idle and top_gates decks use KLU, which gave the same idle figures in 14 minutes at tt; neither runs .noise. The whole circuit runs on six cores beside the crossings and the drawn blocks on three. track_overlap on the blocks it reads took 102 s a sample against 104 s at first, because every operating point with cgm_ref in the deck needs gmin stepping. With an ideal reference at its typical current, KLU and altered sources in place of a reset, it takes about 11 s a sample with the same overlaps, and runs so since the blocks were drawn. The CI times are in the README.
      - the CI run's own time (README)
    * - H3
      - The band of one LSB either side leaves the tracked code one code from a fresh search, and the held error up to about one LSB plus offsets.
      - minor
      - None. It is the price of no limit cycle (T1); a narrower band would need a smaller carry error first.
      - track_code and track_error at every corner
+
+Review of the drawn-blocks plan
+-------------------------------
+
+The plan to draw the reference, replica, divider and comparator was read against the specification, the cells and benches as built, and the sign-off command's rules for drawn blocks, before any of them was drawn. No simulation was run for it. The cases below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The calibrated, step_settle and track_step benches read the replica's xm, xm1 and xc1 by their device names, which the extraction renumbers, so every run of those decks on the drawn replica would stop on a missing vector.
+     - serious
+     - Each of those figures is read from a shadow device of the same size whose terminals copy the replica's nets (vrep, vgate, tail, irep, nout, vbn), as the bank's margins are read. The replica's layout labels every inner net, so the copies find them under the schematic's names. The shadows were in place before the replica's layout key was added, and each of the three decks was then run once at tt on the extracted replica.
+     - calibrated, bank_match, step_settle and track_step on the five extracted blocks at every corner; tests/test_bank_shadows.py checks each shadow's size against its device
+   * - D2
+     - With layout keys the whole circuit simulates the extraction of the unpatched GDS, so the divider and start-up faults, which patched only the schematics, would pass their rows and the faults check would fail.
+     - serious
+     - Both faults patch the schematic and the layout script together and rebuild the GDS, so LVS still matches and only the row catches them. The core's layout fault was regenerated against the script rewritten on the shared primitives, whose GDS has the old one's geometry on every layer (an XOR of the two was empty).
+     - the faults check of signoff/skycalbias.toml and signoff/bias_core.toml
+   * - D3
+     - A comparator pair drawn ABBA on one diffusion with end dummies gives one drain both outer diffusions and the other the shared one, 3 to 6 fF of imbalance on a 20 to 30 fF node and of order 10 mV of offset. A dummy sharing a signal diffusion is also a three-net device that LVS refuses.
+     - serious
+     - The comparator is drawn as two halves mirrored about the tail's axis, each two-finger device with its drain between its two sources, the dummies on diffusion of their own with every terminal on vss, and equal routes for each pair of nets. The extracted first_n and first_p carry 8.05 fF each, and outn and outp 14.27 fF each.
+     - strongarm_offset on the extracted comparator at every corner; the comparator rows of the whole circuit
+   * - D4
+     - LVS compares a merged resistor's length only to 1%, up to about 4 mV of tap error, so LVS cannot show that the divider is drawn to its ratio.
+     - minor
+     - divider_tap holds the tap within 0.5 mV on the extraction, about 0.25% of a unit's length. The planted layout case shortens one T segment by 1% (0.5% of the merged unit), which LVS passes.
+     - divider_tap at every corner; the divider_segment_short fault
+   * - D5
+     - Every whole-circuit deck gains four extractions, and the last runs were already at the 45-minute budget.
+     - minor
+     - A clean-clone run with all five blocks drawn is timed before the plan holds, and its time is recorded with its commit. The blocks' corners file sits beside benches/benches.toml, outside signoff/.
+     - the CI run's own time (README)

@@ -371,6 +371,8 @@ v2 nd $nd_x $bus(nd)
 m3 nd $nd_x $bias_pad_y $bus(nd)
 
 # pg: gate line over the mirror pads, down the well's left edge to the channel
+# pg stays over the well, so its wire load goes to vdd. each ff from pg to vss moves iref by
+# about 0.003% under 10 mv of 1 mhz ripple at ss_cold
 set pg_x 19.5
 lassign [lindex $mirror_pads 1] -> pg_y1 -> pg_y2
 set pg_y [expr {($pg_y1 + $pg_y2) / 2.0}]

@@ -4,6 +4,7 @@ import klayout.lay as lay
 
 # sky130 drawing layers, bottom to top
 LAYERS = [
+    ("dnwell", 64, 18, "#c7c7c7", 1),
     ("nwell", 64, 20, "#7f7f7f", 1),
     ("diff", 65, 20, "#2e8b57", 1),
     ("tap", 65, 44, "#8fbc8f", 1),
