@@ -339,9 +339,7 @@ proc row_device {model w l x band args} {
 # strip or gate pad to a vertical track through a metal2 stub
 proc to_track {device what track_x {offset 0}} {
     if {$what eq "pad"} {
-        lassign [dict get $device pad] x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {($y1 + $y2) / 2.0}]
+        lassign [pad_centre $device] x y
         via1 $x $y h h
     } else {
         set x [dict get $device $what]

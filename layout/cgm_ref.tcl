@@ -51,17 +51,6 @@ proc drop {net x y bus_y {lower v}} {
     v2 $net $x $bus_y
 }
 
-# gate pad centre of a placed device
-proc pad_centre {device} {
-    lassign [dict get $device pad] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-# metal1 from a strip out to a y, for strips whose pad is on the far side
-proc strip_m1 {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
 # sizes: finger width, length, fingers
 array set size {
     core     {10 0.5 2}
@@ -107,14 +96,14 @@ for {set row 0} {$row < $core_rows} {incr row} {
         if {$ring} {
             set unit [fet nfet_01v8 core $x $gate_y topc 1 botc 0 viagate 0]
             tie_gate $unit right
-            foreach strip [dict get $unit strips] {strip_m1 $strip [expr {$band + 0.3}] [dict get $unit top]}
+            foreach strip [dict get $unit strips] {metal1_strip $strip [expr {$band + 0.3}] [dict get $unit top]}
             continue
         }
         set unit [fet nfet_01v8 core $x $gate_y topc 1 botc 0]
         lassign [dict get $unit strips] left middle right
         if {$row == 2 && $column == 2} {
-            strip_m1 $left [expr {$band + 0.3}] [dict get $unit top]
-            strip_m1 $right [expr {$band + 0.3}] [dict get $unit top]
+            metal1_strip $left [expr {$band + 0.3}] [dict get $unit top]
+            metal1_strip $right [expr {$band + 0.3}] [dict get $unit top]
             v1 n1 $middle [expr {$gate_y + 0.5}]
         } else {
             v1 ns $left [expr {$gate_y - 3.0}]
@@ -248,7 +237,7 @@ set ground_y [expr {$bias_band + 0.2}]
 # vbn: sink diode, cascode gates, up to the mirror row
 lassign [dict get $mbn strips] left right
 rect metal1 [expr {$left - 0.115}] [dict get $mbn bottom] [expr {$left + 0.115}] $pad_y2
-strip_m1 $right $ground_y [dict get $mbn top]
+metal1_strip $right $ground_y [dict get $mbn top]
 rect metal1 [expr {$left - 0.115}] $pad_y1 [lindex [dict get $mn2c pad] 2] $pad_y2
 v12 vbn $vbn_x $bias_pad_y h
 
@@ -267,17 +256,17 @@ m2 n2 $bus_n2 $gutter(n2) [lindex [dict get $mn2c strips] end]
 # nd: diode and its copy, up to the mirror row
 lassign [dict get $md strips] left right
 rect metal1 [expr {$left - 0.115}] [dict get $md bottom] [expr {$left + 0.115}] $pad_y2
-strip_m1 $right $ground_y [dict get $md top]
+metal1_strip $right $ground_y [dict get $md top]
 rect metal1 [expr {$left - 0.115}] $pad_y1 [expr {$nd_x + 0.16}] $pad_y2
 v12 nd $nd_x $bias_pad_y h
 lassign [dict get $mn3 strips] left right
-strip_m1 $right $ground_y [dict get $mn3 top]
+metal1_strip $right $ground_y [dict get $mn3 top]
 v12 vbp $left [dict get $mn3 y]
 set rise(vbp) [list $left [dict get $mn3 y]]
 
 # injector into pg, gate from the start-up leg above
 lassign [dict get $ms1 strips] left right
-strip_m1 $right $ground_y [dict get $ms1 top]
+metal1_strip $right $ground_y [dict get $ms1 top]
 set pg_stub_y [expr {$pad_y2 + 0.5}]
 drop pg $left [dict get $ms1 y] $pg_stub_y
 m2 pg $pg_stub_y $x2 $left
@@ -307,11 +296,11 @@ foreach net $bus_names {set bus($net) [expr {$bus_y0 + [lsearch $bus_names $net]
 foreach device [list $mp1c $mp2c $moc] source {p1 p2 po} drain {ng pg iref} {
     lassign [dict get $device strips] left middle right
     foreach strip [list $left $right] {
-        strip_m1 $strip [dict get $device bottom] [expr {$bus($source) + 0.16}]
+        metal1_strip $strip [dict get $device bottom] [expr {$bus($source) + 0.16}]
         v1 $source $strip $bus($source)
         lappend bus_span($source) $strip
     }
-    strip_m1 $middle [dict get $device bottom] [expr {$bus($drain) + 0.16}]
+    metal1_strip $middle [dict get $device bottom] [expr {$bus($drain) + 0.16}]
     v1 $drain $middle $bus($drain)
     lappend bus_span($drain) $middle
 }
@@ -359,7 +348,7 @@ foreach net $mirror_order {
         continue
     }
     strip_stack $left [expr {max($bottom, $plate_y1) + 0.3}] [expr {$mirror_top - 0.3}]
-    strip_m1 $right [expr {$bus($net) - 0.16}] $bottom
+    metal1_strip $right [expr {$bus($net) - 0.16}] $bottom
     v1 $net $right $bus($net)
     lappend bus_span($net) $right
 }
@@ -421,7 +410,7 @@ set pullup_x 32.0
 set ms2a [fet pfet_01v8 pullup $pullup_x [expr {$top_band + 1.15}] topc 1 botc 0]
 set ms2b [fet pfet_01v8 pullup $pullup_x [expr {$top_band + 2.55}] topc 1 botc 0]
 lassign [dict get $ms2a strips] left right
-strip_m1 $right [expr {$top_band + 0.1}] [dict get $ms2a top]
+metal1_strip $right [expr {$top_band + 0.1}] [dict get $ms2a top]
 v1 sx $left [dict get $ms2a y]
 v1 sx $left [dict get $ms2b y]
 book metal2 sx [expr {$left - 0.14}] [dict get $ms2a y] [expr {$left + 0.14}] [dict get $ms2b y]
@@ -435,13 +424,13 @@ set startup_bottom [expr {$startup_band + 0.7}]
 set ms3 [fet nfet_01v8 sense $ng_x [expr {$startup_bottom + 5.0}] topc 1 botc 0]
 set ms4 [fet nfet_01v8 vbp_kick 53.0 [expr {$startup_bottom + 0.5}] topc 1 botc 0]
 lassign [dict get $ms3 strips] left right
-strip_m1 $right [expr {$startup_band + 0.1}] [dict get $ms3 top]
+metal1_strip $right [expr {$startup_band + 0.1}] [dict get $ms3 top]
 v1 su $left $su_y
 lassign [pad_centre $ms3] x y
 v12 ng $x $y h
 m3 ng $ng_x $bus(ng) $y
 lassign [dict get $ms4 strips] left right
-strip_m1 $right [expr {$startup_band + 0.1}] [dict get $ms4 top]
+metal1_strip $right [expr {$startup_band + 0.1}] [dict get $ms4 top]
 drop vbp $left [dict get $ms4 y] $vbp_y
 lassign [pad_centre $ms4] x y
 v1 su $x $y h

@@ -245,11 +245,21 @@ proc place {model w l x y args} {
         contact [list $px1 $py1 $px2 $py2]]]
 }
 
+# metal1 over a source or drain strip at x, between two heights
+proc metal1_strip {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
 # metal1 from a source or drain strip out to y
 proc strip_to {device side y} {
-    set x [dict get $device $side]
     set from [dict get $device [expr {$y < [dict get $device y] ? "top" : "bottom"}]]
-    rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+    metal1_strip [dict get $device $side] $from $y
+}
+
+# centre of a placed transistor's gate pad
+proc pad_centre {device} {
+    lassign [dict get $device pad] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # a dummy's gates tied through local interconnect to one of its strips

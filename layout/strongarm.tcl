@@ -40,10 +40,7 @@ proc dummy_pair {model w l x y args} {
 }
 
 proc strip {device index} {return [lindex [dict get $device strips] $index]}
-proc pad_y {device} {
-    lassign [dict get $device pad] x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
+proc pad_y {device} {return [lindex [pad_centre $device] 1]}
 
 # a metal1 strip between two heights
 proc mstrip {x y1 y2} {mrect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2}
