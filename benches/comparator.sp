@@ -9,6 +9,9 @@ vreplica replica_source 0 dc {vcm}
 xreplica_r replica_source inp 0 sky130_fd_pr__res_high_po w=1.41 l=51
 
 * divider side: the divider itself, 26.7 kohm at the tap
+* signoff drops this include where divider is a listed cell, so the comparator's own configuration
+* takes the schematic divider and the whole circuit its extraction
+.include $ROOT/cells/divider.spice
 xdivider vdd 0 inn vgate divider
 
 * strobe as in the whole circuit: one clock high in three, from a kit buffer

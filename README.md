@@ -107,7 +107,7 @@ Each drawn block has a configuration of its own (signoff/NAME.toml, kind analog)
 | Block row | Limit | Figure | Area, wiring |
 |---|---|---|---|
 | core_match, spread of the eight outputs, 30 samples at tt | at most 2% | 0.69% (sample 24) | 20,018 um2, 3525 fF |
-| strongarm_offset, the comparator bench's systematic offset, the divider's side from kit devices in the deck | within 1.5 mV | -0.34 mV (ff_hot) | 2806 um2, 200 fF |
+| strongarm_offset, the comparator bench's systematic offset, with the divider from its schematic | within 1.5 mV | -0.34 mV (ff_hot) | 2806 um2, 200 fF |
 | divider_tap, vtap less 2/3 vdd at DC | within 0.5 mV | 7e-11 mV | 6135 um2, 73 fF |
 | replica_error, vrep less 2/3 vdd with irep at vdd / (12 R) from a kit RL unit and vgate at 2/3 vdd | within 3 mV | -1.00 mV (ff_hot), +0.91 mV (ss_cold) | 2597 um2, 184 fF |
 | ref_startup, iref into a copy of the DAC's 9-unit master 0.8 us after ramps of 1 and 100 us | at most 1% | 0.0082% (tt, 1 us) | 3397 um2, 259 fF |
