@@ -1,20 +1,21 @@
 skycalbias replica output with each probe on, about the binary carries, by operating points of the blocks it reads
 
-.param code = 15 up_on = 0 down_on = 0
-
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 
 * held code on the core's bit inputs, half cell off as while tracking
-vcode0 b0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vcode1 b1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vcode2 b2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vcode3 b3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vcode4 b4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vcode5 b5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+* vcode carries the code as a voltage, so one alter sets all six bits; the small offset keeps floor
+* off the integer edges
+vcode code 0 15
+bcode0 b0 0 v = v(supply) * (floor(v(code) / 1 + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))
+bcode1 b1 0 v = v(supply) * (floor(v(code) / 2 + 1e-6) - 2 * floor(v(code) / 4 + 1e-6))
+bcode2 b2 0 v = v(supply) * (floor(v(code) / 4 + 1e-6) - 2 * floor(v(code) / 8 + 1e-6))
+bcode3 b3 0 v = v(supply) * (floor(v(code) / 8 + 1e-6) - 2 * floor(v(code) / 16 + 1e-6))
+bcode4 b4 0 v = v(supply) * (floor(v(code) / 16 + 1e-6) - 2 * floor(v(code) / 32 + 1e-6))
+bcode5 b5 0 v = v(supply) * (floor(v(code) / 32 + 1e-6) - 2 * floor(v(code) / 64 + 1e-6))
 vhalf half 0 0
-vprobe_up probe_up 0 {up_on * vdd}
-vprobe_down probe_down 0 {down_on * vdd}
+vprobe_up probe_up 0 0
+vprobe_down probe_down 0 0
 
 * core, replica and tap as in the whole circuit
 * the reference is an ideal source at its typical current, because with cgm_ref every operating point
@@ -47,23 +48,13 @@ let level = v(supply)
 set supply = "$&level"
 echo "code probe vrep_mv" > track_overlap.txt
 foreach code 7 14 15 16 17 23 30 31 32 33 39 46 47 48 49 55
-  let weight = 1
-  foreach bit 0 1 2 3 4 5
-    let level = (floor($code / weight) - 2 * floor($code / (2 * weight))) * $supply
-    alter vcode$bit dc = level
-    let weight = 2 * weight
-  end
+  alter vcode dc = $code
   op
   let vrep_mv = v(vrep) * 1e3
   echo "$code off $&vrep_mv" >> track_overlap.txt
 end
 foreach code 14 15 16 17 30 31 32 33 46 47 48 49
-  let weight = 1
-  foreach bit 0 1 2 3 4 5
-    let level = (floor($code / weight) - 2 * floor($code / (2 * weight))) * $supply
-    alter vcode$bit dc = level
-    let weight = 2 * weight
-  end
+  alter vcode dc = $code
   alter vprobe_up dc = $supply
   op
   let vrep_mv = v(vrep) * 1e3

@@ -162,7 +162,7 @@ Trial inputs rounded
    ``alter vreplica dc = $&input`` passed six digits, which rounded the comparator's trial inputs to 10 uV. Altering with the vector's name keeps full precision.
 
 Overlap operating points with the reference in the deck
-   With cgm_ref in the track_overlap deck every operating point needed gmin stepping under the kit's settings, about 100 s for the 40 points of a sample, whether the whole circuit or only the blocks that set vrep were simulated. The deck now feeds the core from an ideal source at the reference's typical current (8.53 uA at tt), alters the code sources in place of a reset, and uses KLU. A sample takes about 11 s. With cgm_ref still in the deck, the blocks alone gave the whole circuit's overlaps to 0.002 LSB in two samples (signoff sim at tt, 2026-12-26). Without it the same two samples read 0.969 and 1.012 LSB against 0.940 and 0.972, because the draws follow the order of the deck's devices and the core's devices then take those that the reference's took, so only the 30 samples' worst figure compares: 0.82 LSB in run ci-1150d48 against 0.72 LSB on the whole circuit in run ci-f5b95ea.
+   With cgm_ref in the track_overlap deck every operating point needed gmin stepping under the kit's settings, about 100 s for the 40 points of a sample, whether the whole circuit or only the blocks that set vrep were simulated. The deck now feeds the core from an ideal source at the reference's typical current (8.53 uA at tt), sets the code by altering one source whose voltage the six bit sources decode, in place of a reset, and uses KLU. A sample takes about 11 s. Without mismatch at tt its overlaps match the whole circuit's within 0.001 LSB (1.0062 LSB at worst in both). With cgm_ref still in the deck, the blocks alone gave the whole circuit's overlaps to 0.002 LSB in two samples (signoff sim at tt, 2026-12-26). Without it the same two samples read 0.969 and 1.012 LSB against 0.940 and 0.972, because the draws follow the order of the deck's devices and the core's devices then take those that the reference's took, so only the 30 samples' worst figure compares: 0.82 LSB in run ci-1150d48 against 0.72 LSB on the whole circuit in run ci-f5b95ea.
 
 Loose vectors between operating points
    Vectors made with let before an op are gone once the op opens its plot, so the supply level read once at the start failed every later alter. It is kept in a set variable.

@@ -281,7 +281,7 @@ The landed tracking mode was run on a clean clone and in whole-circuit runs on t
    * - H2
      - CI took 41 minutes against an aim of 30, set by the idle bench's gate-level deck on ngspice's default solver.
      - serious
-     - The idle and top_gates decks use KLU, which gave the same idle figures in 14 minutes at tt; neither runs .noise. The whole circuit runs on six cores beside the crossings and the drawn blocks on three. track_overlap on the blocks it reads took 102 s a sample against 104 s at first, because every operating point with cgm_ref in the deck needs gmin stepping. With an ideal reference at its typical current, KLU and altered sources in place of a reset, it takes about 11 s a sample with the same overlaps, and runs so since the blocks were drawn. The CI times are in the README.
+     - The idle and top_gates decks use KLU, which gave the same idle figures in 14 minutes at tt; neither runs .noise. The whole circuit runs on six cores beside the crossings and the drawn blocks on three. track_overlap on the blocks it reads took 102 s a sample against 104 s at first, because every operating point with cgm_ref in the deck needs gmin stepping. With an ideal reference at its typical current, KLU and an altered code source in place of a reset, it takes about 11 s a sample, and its overlaps without mismatch at tt match the whole circuit's within 0.001 LSB. It runs so since the blocks were drawn. The CI times are in the README.
      - the CI run's own time (README)
    * - H3
      - The band of one LSB either side leaves the tracked code one code from a fresh search, and the held error up to about one LSB plus offsets.
