@@ -261,7 +261,7 @@ A second clean-clone run, of commit ad0e71f (comments and docs changed since 493
 
 With the tracking model and the routed search's LVS, a run of .ci/run on a clean clone (2026-12-26, commit 6520b0b, 8 cores, with the model bench run at the five crossings beside it for about 30 minutes) took 47 minutes 0 seconds and ended with SIGNOFF PASS on all three configurations. Its whole-circuit lane took 2807 s, of which the faults took 503 s, led by the model fault, because the model bench then carried the tracking model (four temperatures and 30 DAC copies) and the fault reruns it at every corner. With the tracking model moved into a bench of its own (track_model), a run on a clean clone of commit f5b95ea (8 cores, nothing else running) took 37 minutes 10 seconds with the same figures and SIGNOFF PASS on all three configurations: the whole-circuit lane 2221 s (faults 127 s), and the crossings and the core 1841 s. Alone with ``signoff sim`` at tt, the model bench took about 40 s of simulation, the track_model bench 3 minutes 16 s and the agreement bench 3 minutes 10 s. The agreement bench's supply step deck ran 183 s on SPARSE and had not ended after 5 minutes on KLU, and track_ramp at tt took 5 minutes 19 s on KLU with the figures it gives on SPARSE, so neither deck takes KLU.
 
-With all five blocks drawn and track_overlap on the core and replica alone, a run of .ci/run on a clean clone (2026-12-26, commit 1150d48, 8 cores, nothing else running) took 28 minutes 54 seconds and ended with SIGNOFF PASS on all seven configurations. The whole-circuit lane took 1722 s, and the crossings lane 1526 s, after which the five block configurations took 65 s together. At tt alone on the five extractions (signoff sim, three runs side by side), the top bench took 119 s and the calibrated bench 41 s. A second clean-clone run, of commit d2d11f8 (docs, a comment, the plots' deep n-well layer), took 34 minutes 14 seconds with identical tables and SIGNOFF PASS on all seven configurations, its lock checks passed: the whole-circuit lane 2041 s and the crossings and blocks lane 1963 s. Every lane ran about a fifth slower than in the run of 1150d48, with the decks started in the same order, and the cause was not found. The specification's aim of 30 minutes was met in the first of the two runs and not in the second.
+With all five blocks drawn and track_overlap on the core and replica alone, a run of .ci/run on a clean clone (2026-12-26, commit 1150d48, 8 cores, nothing else running) took 28 minutes 54 seconds and ended with SIGNOFF PASS on all seven configurations. The whole-circuit lane took 1722 s, and the crossings lane 1526 s, after which the five block configurations took 65 s together. At tt alone on the five extractions (signoff sim, three runs side by side), the top bench took 119 s and the calibrated bench 41 s. A second clean-clone run, of commit d2d11f8 (docs, a comment, the plots' deep n-well layer), took 34 minutes 14 seconds with identical tables and SIGNOFF PASS on all seven configurations, its lock checks passed: the whole-circuit lane 2041 s and the crossings and blocks lane 1963 s. Every lane ran about a fifth slower than in the run of 1150d48, with the decks started in the same order, and the cause was not found. A third run, of commit e06fd12 (the layout primitives' two shared procedures with every GDS unchanged, the comparator's own row on the comparator bench, and the overlap deck's code decoded from one source), took 34 minutes 55 seconds with the same figures and SIGNOFF PASS on all seven configurations, its lock checks passed: the whole-circuit lane 2081 s and the crossings and blocks lane 2005 s. The specification's aim of 30 minutes was met in the first of the three runs and not in the other two.
 
 Open items
 ----------

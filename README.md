@@ -65,7 +65,7 @@ The calibration yield and the tracking mode's behaviour over temperature come fr
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 1150d48 on 2026-12-26, which took 28 minutes 54 seconds on 8 cores and ended with SIGNOFF PASS on all seven configurations (a second run, of commit d2d11f8, took 34 minutes 14 seconds with the same tables) (build/signoff/NAME/spec/table.md of a CI run holds each configuration's table). The whole-circuit rows simulate the extractions (capacitance only) of all five drawn blocks, with the gain slices, the diode loads and the ten logic buffers from their netlists, and each block's own row simulates its extraction alone. signoff's tables still say "met on the schematic" for the whole circuit, because the gain slice and the kit's buffers are not drawn. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
+Every figure below comes from one run of .ci/run on a clean clone of commit 1150d48 on 2026-12-26, which took 28 minutes 54 seconds on 8 cores and ended with SIGNOFF PASS on all seven configurations (runs of commits d2d11f8 and e06fd12 took 34 minutes 14 seconds and 34 minutes 55 seconds with the same figures) (build/signoff/NAME/spec/table.md of a CI run holds each configuration's table). The whole-circuit rows simulate the extractions (capacitance only) of all five drawn blocks, with the gain slices, the diode loads and the ten logic buffers from their netlists, and each block's own row simulates its extraction alone. signoff's tables still say "met on the schematic" for the whole circuit, because the gain slice and the kit's buffers are not drawn. Figures are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 105 C, low) unless a corner is named.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
