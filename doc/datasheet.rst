@@ -1,7 +1,7 @@
 skycalbias datasheet
 ====================
 
-skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loaded wideband gain stages of an optical-link receiver. It delivers eight cascoded PMOS currents of 100 uA, each mirrored 1:4 into a gain stage's 400 uA tail. After calibration the output common mode of a quarter-scale replica of one gain stage lies within 30 mV of two thirds of the supply, which keeps every cascoded tail in saturation at every corner.
+skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loaded wideband gain stages of an optical-link receiver. It delivers eight cascoded PMOS currents of 100 uA at typical, each mirrored 1:4 into a gain stage's 400 uA tail. After calibration the output common mode of a quarter-scale replica of one gain stage lies within 30 mV of two thirds of the supply, which keeps every cascoded tail in saturation at every corner.
 
 A constant-gm reference (cgm_ref) and a 6-bit trim DAC set one current, which the cascoded mirror bank copies to the eight outputs and to the replica. A StrongARM comparator tells the search logic (cal_search) whether the replica output lies above or below the tap of a two-thirds divider, and the search trims the code until it does. With track high, the search then keeps the code at the crossing as supply and temperature drift, one code at a time. Every analog block is drawn: the trim DAC and the mirror bank as one common-centroid core (bias_core), and the reference, replica, divider and comparator each as a block of its own. The areas below are signoff's figures of run ci-1150d48, and each plot is rendered from build/layout/NAME.gds by layout/render.py.
 
@@ -89,7 +89,7 @@ Pins
      - high, the code follows the crossing in steps of one code while ready is high (see Tracking mode), through a two-flop synchronizer
    * - iout0 to iout7
      - output
-     - 100 uA each, sourced from vdd into the diode input of a gain stage's 1:4 tail mirror
+     - 100 uA each at tt, sourced from vdd into the diode input of a gain stage's 1:4 tail mirror. The calibration sets the current, so it follows the supply over the load resistors' corner.
    * - code[5:0]
      - output
      - trim code, frozen while ready is high and track is low

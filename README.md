@@ -1,6 +1,6 @@
 # skycalbias
 
-skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loaded wideband gain stages of an optical-link receiver. A constant-gm reference and a 6-bit trim DAC set one current, which a cascoded PMOS bank copies to eight 100 uA outputs and to a quarter-scale replica of a gain-stage half-circuit. A StrongARM comparator tells the search logic whether the replica output lies above or below two thirds of the supply, and the search trims the code until it does. Every gain stage biased by the outputs then holds its output common mode at two thirds of the supply, which keeps its cascoded tail in saturation at every corner. The IP runs from 1.62 to 1.98 V on the 1.8 V devices, over -40 to 105 C.
+skycalbias is a self-calibrating bias generator on SKY130 for the resistor-loaded wideband gain stages of an optical-link receiver. A constant-gm reference and a 6-bit trim DAC set one current, which a cascoded PMOS bank copies to eight outputs of 100 uA at typical and to a quarter-scale replica of a gain-stage half-circuit. A StrongARM comparator tells the search logic whether the replica output lies above or below two thirds of the supply, and the search trims the code until it does. Every gain stage biased by the outputs then holds its output common mode at two thirds of the supply, which keeps its cascoded tail in saturation at every corner. The IP runs from 1.62 to 1.98 V on the 1.8 V devices, over -40 to 105 C.
 
 ## Design
 
